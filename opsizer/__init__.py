@@ -1,0 +1,1 @@
+"""Sizing, layout and proof of the integrator opamps."""
