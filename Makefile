@@ -1,0 +1,35 @@
+PYTHON ?= python3
+SIZES := designs/opamp1.sizes.toml
+export PDK := ihp-sg13g2
+
+.PHONY: all views netlist layout signoff test unit promote clean
+
+all: views signoff
+
+views: netlist layout
+
+netlist: build/cells/opamp1.spice
+
+build/cells/opamp1.spice: $(SIZES) opsizer/templates/opamp1.spice.j2 opsizer/netlist.py opsizer/sizes.py
+	$(PYTHON) -m opsizer netlist $(SIZES) $@
+
+layout: build/gds/opamp1.gds
+
+build/gds/opamp1.gds: $(SIZES) $(wildcard opsizer/*.py)
+	$(PYTHON) -m opsizer layout $(SIZES) $@ build/lef/opamp1.lef
+
+signoff: views
+	signoff run signoff/opamp1.toml
+
+unit: views
+	$(PYTHON) -m pytest -q
+
+test: unit signoff
+
+# Hand target: copies the built views over the committed ones.
+promote: views
+	cp build/cells/opamp1.spice cells/opamp1.spice
+	cp build/lef/opamp1.lef lef/opamp1.lef
+
+clean:
+	rm -rf build

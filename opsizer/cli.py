@@ -1,0 +1,43 @@
+"""opsizer command line: one step a command."""
+
+import argparse
+import sys
+
+from . import netlist, sizes
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="opsizer")
+    steps = parser.add_subparsers(dest="step", required=True)
+
+    step = steps.add_parser("netlist", help="render the schematic netlist from a sizes file")
+    step.add_argument("sizes")
+    step.add_argument("out")
+
+    step = steps.add_parser("layout", help="draw the layout and its LEF abstract from a sizes file")
+    step.add_argument("sizes")
+    step.add_argument("gds")
+    step.add_argument("lef")
+
+    step = steps.add_parser("guardring", help="check the guard ring around the input pair in a GDS")
+    step.add_argument("gds")
+
+    args = parser.parse_args(argv)
+    try:
+        if args.step == "netlist":
+            netlist.write(args.sizes, args.out)
+        elif args.step == "layout":
+            from . import layout
+            layout.build(args.sizes, args.gds, args.lef)
+        elif args.step == "guardring":
+            from . import guardring
+            for line in guardring.report(args.gds):
+                print(line)
+    except (sizes.SizesError, OSError) as error:
+        print(f"opsizer {args.step}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

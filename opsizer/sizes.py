@@ -1,0 +1,34 @@
+"""Reading the sizes file that the netlist and the layout share."""
+
+import tomllib
+from pathlib import Path
+
+
+class SizesError(Exception):
+    pass
+
+
+REQUIRED = ("device", "multiplier", "resistor", "capacitor", "currents")
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"{path}: no such sizes file")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: {error}") from None
+    missing = [key for key in REQUIRED if key not in table]
+    if missing:
+        raise SizesError(f"{path}: missing section {', '.join(missing)}")
+    for name, dev in table["device"].items():
+        for key in ("kind", "w", "l", "ng"):
+            if key not in dev:
+                raise SizesError(f"{path}: device {name} has no {key}")
+        if dev["kind"] not in ("nmos", "pmos"):
+            raise SizesError(f"{path}: device {name} has kind {dev['kind']!r}")
+        finger = dev["w"] / dev["ng"]
+        if finger < 0.3 - 1e-9 or abs(round(finger * 100) - finger * 100) > 1e-6:
+            raise SizesError(f"{path}: device {name} has fingers of {finger:g} um, not a multiple of 10 nm of 0.3 um or more")
+    return table
