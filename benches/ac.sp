@@ -13,6 +13,7 @@ Cfn fbn 0 1k
 Ep inp fbn vd 0 0.5
 En inn fbp vd 0 -0.5
 Clp outp 0 5p
+.nodeset v(outp)={vcm} v(outn)={vcm} v(cmfb)=2.2
 Cln outn 0 5p
 Eod vod 0 outp outn 1
 .save v(vod)

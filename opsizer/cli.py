@@ -33,7 +33,7 @@ def main(argv=None):
             from . import guardring
             for line in guardring.report(args.gds):
                 print(line)
-    except (sizes.SizesError, OSError) as error:
+    except (sizes.SizesError, OSError, __import__(f"{__package__}.guardring", fromlist=["GuardRingError"]).GuardRingError) as error:
         print(f"opsizer {args.step}: {error}", file=sys.stderr)
         return 1
     return 0

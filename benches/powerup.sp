@@ -1,0 +1,19 @@
+* opamp1 power-up in unity feedback, with a differential kick after the ramp
+* A latched second stage would hold the outputs apart after the kick is released.
+.param vdd=3.3 vcm=1.65
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vcm vcm 0 pwl(0 0 10u {vcm})
+Ib vdd ibias 2u
+Cib ibias 0 1p
+Xdut outn outp outp outn vcm ibias cmfb cmfb vdd 0 opamp1
+Clp outp 0 5p
+Cln outn 0 5p
+Ik outn outp pwl(0 0 40u 0 41u 20u 60u 20u 61u 0)
+.save v(outp) v(outn)
+.tran 0.1u 150u uic
+.meas tran cm_ramp_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=38u
+.meas tran od_ramp_mv find par('(v(outp)-v(outn))*1000') at=38u
+.meas tran od_kick_mv find par('(v(outp)-v(outn))*1000') at=59u
+.meas tran cm_end_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=150u
+.meas tran od_end_mv find par('(v(outp)-v(outn))*1000') at=150u
+.end
