@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import netlist, sizes
+from . import guardring, netlist, sizes
 
 
 def main(argv=None):
@@ -30,10 +30,9 @@ def main(argv=None):
             from . import layout
             layout.build(args.sizes, args.gds, args.lef)
         elif args.step == "guardring":
-            from . import guardring
             for line in guardring.report(args.gds):
                 print(line)
-    except (sizes.SizesError, OSError, __import__(f"{__package__}.guardring", fromlist=["GuardRingError"]).GuardRingError) as error:
+    except (sizes.SizesError, guardring.GuardRingError, OSError) as error:
         print(f"opsizer {args.step}: {error}", file=sys.stderr)
         return 1
     return 0
