@@ -31,4 +31,11 @@ def load(path):
         finger = dev["w"] / dev["ng"]
         if finger < 0.3 - 1e-9 or abs(round(finger * 100) - finger * 100) > 1e-6:
             raise SizesError(f"{path}: device {name} has fingers of {finger:g} um, not a multiple of 10 nm of 0.3 um or more")
+    pair = table["device"].get("input")
+    if pair is None:
+        raise SizesError(f"{path}: no device input")
+    finger = pair["w"] / pair["ng"]
+    # The shrunk-pair fault divides the finger by 4, which must stay on the 10 nm grid.
+    if finger < 1.2 - 1e-9 or abs(round(finger / 0.04) - finger / 0.04) > 1e-6:
+        raise SizesError(f"{path}: input-pair fingers of {finger:g} um are not a multiple of 40 nm of 1.2 um or more")
     return table

@@ -59,6 +59,17 @@ def test_finger_limits(tmp_path, finger, good):
             sizes.load(copy)
 
 
+@pytest.mark.parametrize("finger, good", [(1.2, True), (1.16, False), (8.0, True), (8.02, False)])
+def test_input_pair_finger_limits(tmp_path, finger, good):
+    copy = tmp_path / "sizes.toml"
+    copy.write_text(re.sub(r"(\[device.input\]\nkind = \"nmos\"\nw = )[\d.]+(\nl = [\d.]+\nng = )\d+", rf"\g<1>{finger * 4:g}\g<2>4", SIZES.read_text()))
+    if good:
+        sizes.load(copy)
+    else:
+        with pytest.raises(sizes.SizesError):
+            sizes.load(copy)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(sizes.SizesError):
         sizes.load(tmp_path / "none.toml")

@@ -1,0 +1,66 @@
+Design review findings
+======================
+
+The plan of opamp1 was reviewed before any design work ("Design review of the opamp1 plan"). This table keeps each finding with the fix in our design and the test or run that covers it. A finding marked open has its fix in the plan but not yet a test that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A noise bench with unity feedback through resistors reads the resistor noise (about 260 nV/rtHz at 1 MOhm), so input_noise fails for any opamp.
+     - high
+     - benches/noise.sp runs .noise in the open-loop set-up of the ac bench, with the source at the opamp inputs. The 1 GOhm hold resistors are shorted at 100 kHz by the 1 kF capacitors.
+     - input_noise row of signoff/opamp1.toml at every corner; tests/test_benches.py runs the bench on a stand-in with one known 10 kOhm resistor and reads its 4kTR density.
+   * - 2
+     - A common-mode probe at the sense node lies inside the extracted cell, where no deck can insert a source.
+     - high
+     - The error-amplifier output and the load gates are the pins cmfb_out and cmfb_in. Every bench joins them with a wire, cmloop with its probe.
+     - cmloop bench, the cmfb rows, and LVS of both pins.
+   * - 3
+     - With Ahuja compensation and gmc close to gm1 the loop gain crosses 0 dB a second time near 30 MHz, which a first-crossing phase margin misses.
+     - high
+     - The cascode runs at 24 uA against 14 uA in the input device, giving gmc / gm1 of 2.3 at the typical corner (doc/opamp1_sizing.rst). The loop bench reports the smallest margin over every 0 dB crossing.
+     - loop bench with opsizer.loopgain, the phase_margin and gain_margin rows, and tests/test_loopgain.py (two crossings in both orders).
+   * - 4
+     - The common-mode correction enters at the first-stage output, where the Ahuja path has a left-half-plane zero. A large loop constant K gives a second crossing near 35 MHz.
+     - high
+     - K is about 27 uS per side against 0.13 x gmc of 72 uS, and the error amplifier's output is a diode node whose pole lies far above the crossover.
+     - cmloop bench, cmfb_phase_margin and cmfb_gain_margin rows.
+   * - 5
+     - CI wrote the refined sizes and the LEF into committed paths, so the rebuilt check compared a file with itself.
+     - high
+     - Every make target writes under build/. Only ``make promote``, a hand target, copies into cells/ and lef/.
+     - the two [[rebuilt]] entries, and .ci/run, which fails when ``git status`` is not clean after ``make test``.
+   * - 6
+     - The Ahuja capacitor halved left the phase margin near 80 degrees in a design sized by the Miller rule, so the fault would be missed.
+     - medium
+     - The second stage runs at 6.6 uA with gm2 of about 60 uS (Ahuja pole pair, not the Miller rule).
+     - open: the Cc / 2 prediction comes with the design step, and the fault is planted after it (adc:fault:ahuja_cap_halved).
+   * - 7
+     - The gm/ID tables held no noise data, so no noise tolerance could both pass an honest prediction and fail a halved gm1.
+     - medium
+     - gmid runs .noise on each device for the thermal and flicker terms.
+     - open: adc:sizer:gmid_tables and adc:sizer:prediction_agreement.
+   * - 8
+     - The guard-ring check required a closed Cont ring, which no DRC-clean layout has.
+     - medium
+     - Closed rings of Activ, pSD and Metal1, and contacts along every side at 2 um pitch or less.
+     - tests/test_guardring.py: clean ring, a gap in each layer, one side's contacts missing, contacts just past and just under the pitch, missing cell, missing and garbled GDS, and the real layout.
+   * - 9
+     - A 7.5 um finger divided by 4 is off the 10 nm grid, so the shrunk-pair fault would fail DRC or LVS first.
+     - medium
+     - Input-pair fingers are a multiple of 40 nm and 1.2 um or more (8 um today). opsizer refuses a sizes file that breaks this.
+     - tests/test_netlist.py, input-pair finger cases on both sides of each limit. The fault itself is open (adc:fault:input_pair_quarter).
+   * - 10
+     - A modulator configuration without locked limits or pending rows would fail CI on any unmet mixed-signal figure.
+     - medium
+     - The mixed-signal runs stay own checks under the adc:sim rows until their limits are locked.
+     - the adc:sim rows of signoff/pending.
+
+Smaller points from the same review: the transistor-level offset check samples at periods 8, 16, 24 and 32; the trnoise check estimates the density from a transient of the sized source; Cc follows its own formula; refine keeps every row at its target and minimises the current. These parts are not built yet and stand in signoff/pending.
