@@ -15,5 +15,5 @@ Ik outn outp pwl(0 0 40u 0 41u 20u 60u 20u 61u 0)
 .meas tran od_ramp_mv find par('(v(outp)-v(outn))*1000') at=38u
 .meas tran od_kick_mv find par('(v(outp)-v(outn))*1000') at=59u
 .meas tran cm_end_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=150u
-.meas tran od_end_mv find par('(v(outp)-v(outn))*1000') at=150u
+.meas tran od_end_mv find par('abs(v(outp)-v(outn))*1000') at=150u
 .end
