@@ -97,7 +97,7 @@ The powerup bench ramps vdd and vcm from 0 in 10 us with the opamp in unity feed
 Schematic figures
 -----------------
 
-These come from ``signoff sim signoff/opamp1.toml BENCH --schematic`` on the committed sizes (the schematic netlist, no parasitics). The phase figures are read in the section below once the loop benches are run.
+These come from ``signoff sim signoff/opamp1.toml BENCH --schematic`` on the committed sizes (the schematic netlist, no parasitics).
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,21 @@ These come from ``signoff sim signoff/opamp1.toml BENCH --schematic`` on the com
      - 100 uA or less
      - 73.6 uA
      - ff, 85 C
+   * - phase_margin
+     - 60 deg or more
+     - 76.4 deg
+     - ff, 0 C
+   * - gain_margin
+     - 6 dB or more
+     - 10.3 dB
+     - ff, 85 C
+   * - cmfb_phase_margin
+     - 45 deg or more
+     - 68.9 deg
+     - ff, 0 C
+   * - cmfb_gain_margin
+     - 6 dB or more
+     - 14.6 dB
+     - ff, 0 C
+
+Each loop crosses 0 dB once. The differential loop crosses at 4.6 MHz and its phase reaches -180 deg near 32 MHz, 10.6 dB down, which is the plateau of (gm1 / gmc)(1 + Cx / Cc) that the Stability section of the architecture describes. The common-mode loop crosses at 0.5 MHz, nine times lower, and reaches -180 deg near 2.5 MHz. The cmloop bench holds the opamp inputs at AC through the same 1 GOhm and 1 kF as the ac bench. With the outputs wired to the inputs, the input common mode would follow the output and close a second, positive loop through the tail's output conductance, which puts a right-half-plane pole into the probe's loop gain and leaves no margin to read.
