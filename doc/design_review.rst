@@ -64,3 +64,25 @@ The plan of opamp1 was reviewed before any design work ("Design review of the op
      - the adc:sim rows of signoff/pending.
 
 Smaller points from the same review: the transistor-level offset check samples at periods 8, 16, 24 and 32; the trnoise check estimates the density from a transient of the sized source; Cc follows its own formula; refine keeps every row at its target and minimises the current. These parts are not built yet and stand in signoff/pending.
+
+Second review
+-------------
+
+A second reading of the plan and the specification found two cases in the switched-capacitor control. Neither part is built yet, so each case is kept as a rule for that part and as a row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Failing case
+     - Rule for the part
+     - Status
+   * - 2.1
+     - The transistor-level integrator run applies only an opamp offset. If invswap swaps the opamp terminals but does not exchange Ad and Bd, the input charge also changes sign with INV and cancels at periods 8, 16, 24 and 32 together with the offset, so the converter loses its input and the check still passes. A wrong capacitor role in rotate3 (a gain other than 2/3) is just as invisible.
+     - The integrator run also applies a 100 mV DC input, and checks that every period's step, less the offset part, has one sign and the 2/3 gain, for both INV states and all three rotation positions.
+     - not built yet (adc:sim:integrator1:dc_input)
+   * - 2.2
+     - A hold counter that changes INV on the edge that ends phase B lets invswap exchange Ad and Bd while the input capacitor is still connected, which integrates up to 2 x C x Vin of wrong charge at each of the 23 INV changes of a conversion (S3, L0 = 64, N = 2048). Each module passes its own test.
+     - INV changes only while A, B, Ad and Bd are all low. A joint RTL bench of fractal, phases and invswap asserts this at every INV change.
+     - not built yet (adc:rtl:invswap:inv_timing)
