@@ -2,11 +2,17 @@ PYTHON ?= python3
 SIZES := designs/opamp1.sizes.toml
 export PDK := ihp-sg13g2
 
-.PHONY: all views netlist layout signoff test unit promote clean
+.PHONY: all views gmid netlist layout signoff test unit promote clean
 
 all: views signoff
 
 views: netlist layout
+
+gmid: build/gmid/done
+
+build/gmid/done: signoff/opamp1.limits.toml opsizer/gmid.py
+	$(PYTHON) -m opsizer gmid signoff/opamp1.limits.toml build/gmid
+	touch $@
 
 netlist: build/cells/opamp1.spice
 
@@ -21,7 +27,7 @@ build/gds/opamp1.gds: $(SIZES) $(wildcard opsizer/*.py)
 signoff: views
 	signoff run signoff/opamp1.toml
 
-unit: views
+unit: views gmid
 	$(PYTHON) -m pytest -q
 
 test: unit signoff

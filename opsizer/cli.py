@@ -3,12 +3,17 @@
 import argparse
 import sys
 
-from . import guardring, netlist, sizes
+from . import gmid, guardring, netlist, sizes
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="opsizer")
     steps = parser.add_subparsers(dest="step", required=True)
+
+    step = steps.add_parser("gmid", help="sweep both devices at every corner and temperature into gm/ID tables")
+    step.add_argument("limits")
+    step.add_argument("out")
+    step.add_argument("--jobs", type=int, default=None)
 
     step = steps.add_parser("netlist", help="render the schematic netlist from a sizes file")
     step.add_argument("sizes")
@@ -24,7 +29,10 @@ def main(argv=None):
 
     args = parser.parse_args(argv)
     try:
-        if args.step == "netlist":
+        if args.step == "gmid":
+            for path in gmid.build_all(args.limits, args.out, args.jobs):
+                print(path)
+        elif args.step == "netlist":
             netlist.write(args.sizes, args.out)
         elif args.step == "layout":
             from . import layout
@@ -32,7 +40,7 @@ def main(argv=None):
         elif args.step == "guardring":
             for line in guardring.report(args.gds):
                 print(line)
-    except (sizes.SizesError, guardring.GuardRingError, OSError) as error:
+    except (sizes.SizesError, guardring.GuardRingError, gmid.TableError, OSError) as error:
         print(f"opsizer {args.step}: {error}", file=sys.stderr)
         return 1
     return 0

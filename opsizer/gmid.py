@@ -1,0 +1,266 @@
+"""gm/ID tables of sg13_hv_nmos and sg13_hv_pmos from ngspice sweeps."""
+
+import math
+import os
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
+WIDTH = 10.0
+LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 20.0, 40.0, 80.0)
+VGS = tuple(round(0.025 * k, 3) for k in range(133))
+VDS = tuple(round(0.05 + 0.1 * k, 3) for k in range(33))
+VSB = tuple(round(0.15 * k, 2) for k in range(11))
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgd", "cdd")
+POSITIVE = ("ids", "gm", "gds", "gmb", "cgg")
+NOISE_LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
+NOISE_GMID = (4.0, 8.0, 12.0, 16.0, 19.0)
+NOISE_VDS = 1.0
+FLICKER_HZ = 1e5
+THERMAL_HZ = 1e7
+BOLTZMANN = 1.380649e-23
+
+
+class TableError(Exception):
+    pass
+
+
+def points(limits_path):
+    """(corner, process, temp) of every corner at every temperature the limits file's rows name."""
+    try:
+        limits = tomllib.loads(Path(limits_path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{limits_path}: {error}") from None
+    temps = sorted({temp for row in limits.get("spec", []) for temp in row.get("at", {}).get("temp", [])})
+    found = []
+    for corner in limits.get("corner", []):
+        for temp in temps or [corner["temp"]]:
+            found.append((corner["name"], corner["process"], float(temp)))
+    if not found:
+        raise TableError(f"{limits_path}: no corners")
+    return found
+
+
+def table_name(corner, temp):
+    return f"{corner}_{temp:g}.npz"
+
+
+def _models():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+
+
+def _ngspice(deck_text, folder):
+    folder = Path(folder)
+    shutil.copy(_models() / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
+                          env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    text = done.stdout + done.stderr
+    (folder / "deck.log").write_text(text)
+    bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
+    if done.returncode != 0 or bad:
+        raise TableError(f"ngspice failed in {folder}: {(bad or [f'exit {done.returncode}'])[0]}")
+    return text
+
+
+def _header(device, process, temp):
+    sign = 1 if device == "nmos" else -1
+    lines = [f"* gm/ID sweep of {DEVICES[device]} at {process}, {temp:g} C",
+             f".lib {_models()}/models/cornerMOShv.lib mos_{process}",
+             f".temp {temp:g}",
+             ".param length=1u",
+             f"vd d 0 {sign * 1.0}",
+             f"vg g 0 {sign * 0.5}",
+             "vb b 0 0",
+             f"xm d g 0 b {DEVICES[device]} w={WIDTH:g}u l={{length}} ng=1"]
+    return lines, sign
+
+
+def sweep_deck(device, process, temp):
+    lines, sign = _header(device, process, temp)
+    probe = [f"@n.xm.n{DEVICES[device]}[{name}]" for name in QUANTITIES]
+    body = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for k, length in enumerate(LENGTHS):
+        # reset drops the save list, and without it the device vectors hold only the last point
+        body += [f"alterparam length={length:g}u", "reset", "save " + " ".join(probe)]
+        for j, vsb in enumerate(VSB):
+            body += [f"alter vb dc={-sign * vsb:g}",
+                     f"dc vg 0 {sign * VGS[-1]:g} {sign * (VGS[1] - VGS[0]):g} vd {sign * VDS[0]:g} {sign * VDS[-1]:g} {sign * (VDS[1] - VDS[0]):g}",
+                     f"wrdata sweep_{k}_{j}.txt " + " ".join(probe), "destroy all"]
+    body += [".endc", ".end"]
+    return "\n".join(lines + body) + "\n"
+
+
+def _read_sweep(path):
+    rows = Path(path).read_text().split("\n")
+    data = np.array([[float(word) for word in row.split()] for row in rows[1:] if row.strip()])
+    if data.shape != (len(VGS) * len(VDS), 1 + len(QUANTITIES)):
+        raise TableError(f"{path}: {data.shape[0]} rows, not {len(VGS) * len(VDS)}")
+    return data[:, 1:].reshape(len(VDS), len(VGS), len(QUANTITIES))
+
+
+def noise_deck(device, process, temp, length, vgs):
+    lines, sign = _header(device, process, temp)
+    lines = [line for line in lines if not line.startswith(("vd ", "vg ", "xm "))]
+    lines += [f"vd d 0 {sign * NOISE_VDS}", f"vg g 0 dc {sign * vgs:.4f} ac 1",
+              f"xm dm g 0 b {DEVICES[device]} w={WIDTH:g}u l={length:g}u ng=1", "vm d dm 0", "hm out 0 vm 1",
+              ".control", "set num_threads=1", "op", f"print @n.xm.n{DEVICES[device]}[gm]",
+              f"noise v(out) vg dec 10 {FLICKER_HZ:g} {THERMAL_HZ:g}", "setplot noise1",
+              "let current = onoise_spectrum", "print current[0] current[length(current) - 1]", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def build(device, corner, process, temp, out_folder):
+    """Run the sweeps and the noise points of one device at one corner and temperature into a table."""
+    out_folder = Path(out_folder)
+    out_folder.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=out_folder) as work:
+        _ngspice(sweep_deck(device, process, temp), work)
+        grid = np.empty((len(LENGTHS), len(VSB), len(VDS), len(VGS), len(QUANTITIES)))
+        for k in range(len(LENGTHS)):
+            for j in range(len(VSB)):
+                grid[k, j] = _read_sweep(Path(work) / f"sweep_{k}_{j}.txt")
+        grid = np.abs(grid) if device == "pmos" else grid
+        columns = {name: grid[..., n] / WIDTH for n, name in enumerate(QUANTITIES)}
+        table = Table(device, corner, process, temp, columns)
+
+        gamma = np.empty((len(NOISE_LENGTHS), len(NOISE_GMID)))
+        flicker = np.empty_like(gamma)
+        kelvin = temp + 273.15
+        for k, length in enumerate(NOISE_LENGTHS):
+            for j, gmid in enumerate(NOISE_GMID):
+                vgs = table.vgs_for_gmid(length, gmid, NOISE_VDS, 0.0)
+                folder = Path(work) / f"noise_{k}_{j}"
+                folder.mkdir()
+                text = _ngspice(noise_deck(device, process, temp, length, vgs), folder)
+                gm = _printed(text, "[gm]")
+                low, high = _printed(text, "current[0]"), _printed(text, "current[length(current) - 1]")
+                gamma[k, j] = high ** 2 / (4 * BOLTZMANN * kelvin * gm)
+                flicker[k, j] = max(low ** 2 - high ** 2, 0.0) / gm ** 2 * WIDTH * length
+        table.noise = {"gamma": gamma, "flicker": flicker}
+    path = out_folder / device / table_name(corner, temp)
+    table.save(path)
+    return path
+
+
+def _printed(text, name):
+    for line in text.splitlines():
+        words = line.split("=")
+        if len(words) == 2 and words[0].strip().endswith(name):
+            return float(words[1].split()[0])
+    raise TableError(f"ngspice printed no {name}")
+
+
+def build_all(limits_path, out_folder, jobs=None):
+    """Every device at every point of the limits file, in a process pool no larger than the core count."""
+    cores = len(os.sched_getaffinity(0))
+    jobs = max(1, min(jobs or cores, cores))
+    tasks = [(device, corner, process, temp) for corner, process, temp in points(limits_path) for device in DEVICES]
+    with ProcessPoolExecutor(jobs) as pool:
+        futures = [pool.submit(build, *task, out_folder) for task in tasks]
+        return [future.result() for future in futures]
+
+
+class Table:
+    """Per-um densities of one device over (L, VSB, VDS, VGS), and its noise points."""
+
+    def __init__(self, device, corner, process, temp, columns, noise=None):
+        self.device, self.corner, self.process, self.temp = device, corner, process, float(temp)
+        self.columns, self.noise = columns, noise or {}
+
+    def save(self, path):
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        partial = path.with_suffix(".partial.npz")
+        np.savez(partial, device=self.device, corner=self.corner, process=self.process, temp=self.temp,
+                 lengths=LENGTHS, vgs=VGS, vds=VDS, vsb=VSB, noise_lengths=NOISE_LENGTHS, noise_gmid=NOISE_GMID,
+                 **{f"q_{name}": value for name, value in self.columns.items()},
+                 **{f"noise_{name}": value for name, value in self.noise.items()})
+        partial.replace(path)
+
+    @classmethod
+    def load(cls, folder, device, corner, temp):
+        path = Path(folder) / device / table_name(corner, temp)
+        if not path.is_file():
+            raise TableError(f"no gm/ID table {path}: run `opsizer gmid` first")
+        try:
+            data = np.load(path)
+            meta = (str(data["device"]), str(data["corner"]), float(data["temp"]))
+            axes = [tuple(map(float, data[name])) for name in ("lengths", "vgs", "vds", "vsb")]
+            columns = {name: data[f"q_{name}"] for name in QUANTITIES}
+            noise = {name: data[f"noise_{name}"] for name in ("gamma", "flicker")}
+        except (OSError, KeyError, ValueError) as error:
+            raise TableError(f"{path}: unreadable table ({error})") from None
+        if meta != (device, corner, float(temp)):
+            raise TableError(f"{path} holds {meta[0]} at {meta[1]}, {meta[2]:g} C, not {device} at {corner}, {temp:g} C")
+        if axes != [LENGTHS, VGS, VDS, VSB]:
+            raise TableError(f"{path} was swept on another grid: run `opsizer gmid` again")
+        return cls(device, meta[1], str(data["process"]), meta[2], columns, noise)
+
+    def _place(self, axis, value, name, logarithmic=False):
+        axis = np.asarray(axis, float)
+        if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+            raise TableError(f"{self.device} {name} = {value:g} lies off the table ({axis[0]:g} to {axis[-1]:g})")
+        index = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
+        low, high = axis[index], axis[index + 1]
+        if logarithmic:
+            low, high, value = math.log(low), math.log(high), math.log(value)
+        return index, (value - low) / (high - low)
+
+    def point(self, length, vgs, vds, vsb=0.0):
+        """Every quantity per um of width at one bias, interpolated between grid points."""
+        places = [self._place(LENGTHS, length, "L", True), self._place(VSB, vsb, "VSB"),
+                  self._place(VDS, vds, "VDS"), self._place(VGS, vgs, "VGS")]
+        # Currents and conductances change exponentially below threshold, so those are
+        # interpolated as logarithms.
+        found = {}
+        for name, grid in self.columns.items():
+            value = 0.0
+            for corner in range(16):
+                weight, index = 1.0, []
+                for axis, (start, share) in enumerate(places):
+                    up = corner >> axis & 1
+                    weight *= share if up else 1 - share
+                    index.append(start + up)
+                if weight:
+                    sample = grid[tuple(index)]
+                    value += weight * (math.log(max(sample, 1e-30)) if name in POSITIVE else sample)
+            found[name] = math.exp(value) if name in POSITIVE else value
+        return found
+
+    def vgs_for_gmid(self, length, gmid, vds, vsb=0.0):
+        """The VGS at which gm/ID equals gmid, found on the table between 0.2 V and the top of the sweep."""
+        low, high = 0.2, VGS[-1]
+
+        def ratio(vgs):
+            values = self.point(length, vgs, vds, vsb)
+            return values["gm"] / values["ids"]
+
+        if not ratio(high) <= gmid <= ratio(low):
+            raise TableError(f"{self.device} L = {length:g} um reaches no gm/ID of {gmid:g} (range {ratio(high):.1f} to {ratio(low):.1f})")
+        for _ in range(60):
+            middle = 0.5 * (low + high)
+            if ratio(middle) > gmid:
+                low = middle
+            else:
+                high = middle
+        return 0.5 * (low + high)
+
+    def noise_at(self, length, gmid):
+        """Thermal factor gamma and flicker density times W L (V^2 um^2 / Hz at 100 kHz) near one point."""
+        if not self.noise:
+            raise TableError(f"the {self.device} table at {self.corner}, {self.temp:g} C holds no noise points")
+        k = self._place(NOISE_LENGTHS, length, "noise L", True)
+        j = self._place(NOISE_GMID, gmid, "noise gm/ID")
+        found = {}
+        for name, grid in self.noise.items():
+            (a, s), (b, t) = k, j
+            found[name] = ((1 - s) * (1 - t) * grid[a, b] + s * (1 - t) * grid[a + 1, b]
+                           + (1 - s) * t * grid[a, b + 1] + s * t * grid[a + 1, b + 1])
+        return found
