@@ -21,7 +21,7 @@ build/cells/opamp1.spice: $(SIZES) opsizer/templates/opamp1.spice.j2 opsizer/net
 
 layout: build/gds/opamp1.gds
 
-build/gds/opamp1.gds: $(SIZES) $(wildcard opsizer/*.py)
+build/gds/opamp1.gds: $(SIZES) $(wildcard opsizer/*.py) opsizer/templates/opamp1.spice.j2
 	$(PYTHON) -m opsizer layout $(SIZES) $@ build/lef/opamp1.lef
 
 signoff: views
