@@ -56,7 +56,7 @@ The plan of opamp1 was reviewed before any design work ("Design review of the op
      - A 7.5 um finger divided by 4 is off the 10 nm grid, so the shrunk-pair fault would fail DRC or LVS first.
      - medium
      - Input-pair fingers are a multiple of 40 nm and 1.2 um or more (8 um today). opsizer refuses a sizes file that breaks this.
-     - tests/test_netlist.py, input-pair finger cases on both sides of each limit. The fault itself is open (adc:fault:input_pair_quarter).
+     - tests/test_netlist.py, input-pair finger cases on both sides of each limit, and the [[fault]] tests/faults/input_pair_quarter.patch (2 um fingers), which builds, passes drc and lvs, and fails input_noise.
    * - 10
      - A modulator configuration without locked limits or pending rows would fail CI on any unmet mixed-signal figure.
      - medium

@@ -140,3 +140,115 @@ These come from ``signoff sim signoff/opamp1.toml BENCH --schematic`` on the com
      - ff, 0 C
 
 Each loop crosses 0 dB once. The differential loop crosses at 4.6 MHz and its phase reaches -180 deg near 32 MHz, 10.6 dB down, which is the plateau of (gm1 / gmc)(1 + Cx / Cc) that the Stability section of the architecture describes. The common-mode loop crosses at 0.5 MHz, nine times lower, and reaches -180 deg near 2.5 MHz. The cmloop bench holds the opamp inputs at AC through the same 1 GOhm and 1 kF as the ac bench. With the outputs wired to the inputs, the input common mode would follow the output and close a second, positive loop through the tail's output conductance, which puts a right-half-plane pole into the probe's loop gain and leaves no margin to read.
+
+After extraction
+----------------
+
+The layout (27,549 um^2) is clean in the kit's DRC and matches the schematic in LVS. signoff extracts it with wiring capacitance (1004 fF in all) and runs every bench on that netlist. The table gives every binding row at the nine points, from the sign-off in CI on a clean clone (``signoff run signoff/opamp1.toml``, commit 44cad3e, SIGNOFF PASS). The wiring moves no figure by more than 0.6 dB, 0.1 MHz or 1.4 deg against the schematic figures above.
+
+.. list-table:: opamp1 after extraction (signoff run, commit 44cad3e)
+   :header-rows: 1
+
+   * - Point
+     - gain (dB)
+     - UGB (MHz)
+     - PM (deg)
+     - GM (dB)
+     - noise (nV/rtHz)
+     - CM PM (deg)
+     - CM GM (dB)
+     - IDD (uA)
+   * - tt, 0 C
+     - 111.0
+     - 4.84
+     - 77.6
+     - 10.5
+     - 15.2
+     - 70.1
+     - 15.8
+     - 73.4
+   * - tt, 27 C
+     - 110.0
+     - 4.59
+     - 77.7
+     - 10.5
+     - 16.3
+     - 70.3
+     - 15.9
+     - 73.4
+   * - tt, 85 C
+     - 107.9
+     - 4.09
+     - 77.7
+     - 10.3
+     - 18.7
+     - 70.7
+     - 16.1
+     - 73.4
+   * - ss, 0 C
+     - 112.1
+     - 4.30
+     - 78.4
+     - 10.8
+     - 15.5
+     - 72.1
+     - 16.3
+     - 73.3
+   * - ss, 27 C
+     - 111.1
+     - 4.08
+     - 78.4
+     - 10.8
+     - 16.6
+     - 72.2
+     - 16.4
+     - 73.3
+   * - ss, 85 C
+     - 109.2
+     - 3.64
+     - 78.5
+     - 10.7
+     - 19.1
+     - 72.3
+     - 16.4
+     - 73.3
+   * - ff, 0 C
+     - 109.5
+     - 5.50
+     - 76.6
+     - 10.2
+     - 14.9
+     - 67.6
+     - 15.2
+     - 73.6
+   * - ff, 27 C
+     - 108.5
+     - 5.22
+     - 76.6
+     - 10.1
+     - 16.0
+     - 67.8
+     - 15.3
+     - 73.6
+   * - ff, 85 C
+     - 106.2
+     - 4.65
+     - 76.6
+     - 10.1
+     - 18.4
+     - 68.3
+     - 15.5
+     - 73.6
+   * - limit
+     - 90 or more
+     - 3 or more
+     - 60 or more
+     - 6 or more
+     - 25 or less
+     - 45 or more
+     - 6 or more
+     - 100 or less
+
+The power-up rows held at every point after extraction too: the differential output 90 us after the kick was below 0.01 uV, and the common mode settled 9 to 23 mV above vcm.
+
+The two planted faults were caught in the same run: the Metal5 bar from outp to outn (tests/faults/output_short.patch) failed lvs, and the input pair shrunk to 2 um fingers (tests/faults/input_pair_quarter.patch) failed input_noise.
