@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan of opamp1 was reviewed before any design work ("Design review of the opamp1 plan"). This table keeps each finding with the fix in our design and the test or run that covers it. A finding marked open has its fix in the plan but not yet a test that shows it.
+The findings below come from "Design review of the opamp1 plan", which was written before any design work. This table keeps each finding with the fix in our design and the test or run that covers it. A finding marked open has its fix in the plan but not yet a test that shows it.
 
 .. list-table::
    :header-rows: 1
