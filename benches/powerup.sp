@@ -10,9 +10,10 @@ Clp outp 0 5p
 Cln outn 0 5p
 * kick: pull outp towards vdd and outn towards ground through 10 kOhm between 40 and 60 us
 Vkick kick 0 pwl(0 0 40u 0 41u 1 60u 1 61u 0)
-Skp outp vdd kick 0 kickswitch
-Skn outn 0 kick 0 kickswitch
-.model kickswitch sw vt=0.5 vh=0.1 ron=10k roff=1e15
+* behavioural conductances, because ngspice's hysteretic switch stalls the time step here
+Bkp outp vdd I = v(kick) * (v(outp) - v(vdd)) / 10k
+Bkn outn 0 I = v(kick) * v(outn) / 10k
+.option method=gear
 .save v(outp) v(outn)
 .tran 0.1u 150u uic
 .meas tran cm_ramp_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=38u
@@ -20,5 +21,5 @@ Skn outn 0 kick 0 kickswitch
 .meas tran od_kick_mv find par('(v(outp)-v(outn))*1000') at=59u
 .meas tran top_kick_v max v(outp) from=41u to=60u
 .meas tran cm_end_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=150u
-.meas tran od_end_mv find par('abs(v(outp)-v(outn))*1000') at=150u
+.meas tran od_end_mv max par('abs(v(outp)-v(outn))*1000') from=140u to=150u
 .end

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import gmid, guardring, netlist, sizes
+from . import design, gmid, guardring, netlist, sizes
 
 
 def main(argv=None):
@@ -14,6 +14,12 @@ def main(argv=None):
     step.add_argument("limits")
     step.add_argument("out")
     step.add_argument("--jobs", type=int, default=None)
+
+    step = steps.add_parser("design", help="size the opamp from its targets with the gm/ID tables")
+    step.add_argument("targets")
+    step.add_argument("limits")
+    step.add_argument("tables")
+    step.add_argument("out")
 
     step = steps.add_parser("netlist", help="render the schematic netlist from a sizes file")
     step.add_argument("sizes")
@@ -32,6 +38,12 @@ def main(argv=None):
         if args.step == "gmid":
             for path in gmid.build_all(args.limits, args.out, args.jobs):
                 print(path)
+        elif args.step == "design":
+            command = "opsizer design " + " ".join([args.targets, args.limits, args.tables, args.out])
+            path, result = design.run(args.targets, args.limits, args.tables, args.out, command)
+            print(path)
+            for miss in result["misses"]:
+                print(f"target missed in prediction: {miss}")
         elif args.step == "netlist":
             netlist.write(args.sizes, args.out)
         elif args.step == "layout":
@@ -40,7 +52,7 @@ def main(argv=None):
         elif args.step == "guardring":
             for line in guardring.report(args.gds):
                 print(line)
-    except (sizes.SizesError, guardring.GuardRingError, gmid.TableError, OSError) as error:
+    except (sizes.SizesError, guardring.GuardRingError, gmid.TableError, design.DesignError, OSError) as error:
         print(f"opsizer {args.step}: {error}", file=sys.stderr)
         return 1
     return 0

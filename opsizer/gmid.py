@@ -17,10 +17,10 @@ LENGTHS = (0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0, 12.0, 20.0, 40.0, 8
 VGS = tuple(round(0.025 * k, 3) for k in range(133))
 VDS = tuple(round(0.05 + 0.1 * k, 3) for k in range(33))
 VSB = tuple(round(0.15 * k, 2) for k in range(11))
-QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgd", "cdd")
-POSITIVE = ("ids", "gm", "gds", "gmb", "cgg")
+QUANTITIES = ("ids", "gm", "gds", "gmb", "cgg", "cgd", "cdd", "cgsol", "cgdol", "cjd", "cjs")
+POSITIVE = ("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "cjd", "cjs")
 NOISE_LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
-NOISE_GMID = (4.0, 8.0, 12.0, 16.0, 19.0)
+NOISE_GMID = (4.0, 8.0, 12.0, 16.0, 20.0, 24.0)
 NOISE_VDS = 1.0
 FLICKER_HZ = 1e5
 THERMAL_HZ = 1e7
@@ -135,7 +135,12 @@ def build(device, corner, process, temp, out_folder):
         kelvin = temp + 273.15
         for k, length in enumerate(NOISE_LENGTHS):
             for j, gmid in enumerate(NOISE_GMID):
-                vgs = table.vgs_for_gmid(length, gmid, NOISE_VDS, 0.0)
+                # Weak inversion caps gm/ID, so the highest points may not exist at every corner.
+                try:
+                    vgs = table.vgs_for_gmid(length, gmid, NOISE_VDS, 0.0)
+                except TableError:
+                    gamma[k, j] = flicker[k, j] = math.nan
+                    continue
                 folder = Path(work) / f"noise_{k}_{j}"
                 folder.mkdir()
                 text = _ngspice(noise_deck(device, process, temp, length, vgs), folder)
@@ -192,14 +197,14 @@ class Table:
         try:
             data = np.load(path)
             meta = (str(data["device"]), str(data["corner"]), float(data["temp"]))
-            axes = [tuple(map(float, data[name])) for name in ("lengths", "vgs", "vds", "vsb")]
+            axes = [tuple(map(float, data[name])) for name in ("lengths", "vgs", "vds", "vsb", "noise_lengths", "noise_gmid")]
             columns = {name: data[f"q_{name}"] for name in QUANTITIES}
             noise = {name: data[f"noise_{name}"] for name in ("gamma", "flicker")}
         except (OSError, KeyError, ValueError) as error:
             raise TableError(f"{path}: unreadable table ({error})") from None
         if meta != (device, corner, float(temp)):
             raise TableError(f"{path} holds {meta[0]} at {meta[1]}, {meta[2]:g} C, not {device} at {corner}, {temp:g} C")
-        if axes != [LENGTHS, VGS, VDS, VSB]:
+        if axes != [LENGTHS, VGS, VDS, VSB, NOISE_LENGTHS, NOISE_GMID]:
             raise TableError(f"{path} was swept on another grid: run `opsizer gmid` again")
         return cls(device, meta[1], str(data["process"]), meta[2], columns, noise)
 
@@ -213,14 +218,15 @@ class Table:
             low, high, value = math.log(low), math.log(high), math.log(value)
         return index, (value - low) / (high - low)
 
-    def point(self, length, vgs, vds, vsb=0.0):
-        """Every quantity per um of width at one bias, interpolated between grid points."""
+    def point(self, length, vgs, vds, vsb=0.0, names=None):
+        """Quantities (all by default) per um of width at one bias, interpolated between grid points."""
         places = [self._place(LENGTHS, length, "L", True), self._place(VSB, vsb, "VSB"),
                   self._place(VDS, vds, "VDS"), self._place(VGS, vgs, "VGS")]
         # Currents and conductances change exponentially below threshold, so those are
         # interpolated as logarithms.
         found = {}
-        for name, grid in self.columns.items():
+        for name in names or self.columns:
+            grid = self.columns[name]
             value = 0.0
             for corner in range(16):
                 weight, index = 1.0, []
@@ -261,6 +267,10 @@ class Table:
         found = {}
         for name, grid in self.noise.items():
             (a, s), (b, t) = k, j
-            found[name] = ((1 - s) * (1 - t) * grid[a, b] + s * (1 - t) * grid[a + 1, b]
-                           + (1 - s) * t * grid[a, b + 1] + s * t * grid[a + 1, b + 1])
+            corners = grid[a:a + 2, b:b + 2]
+            if not np.all(np.isfinite(corners)):
+                raise TableError(f"{self.device} has no noise point near L = {length:g} um, gm/ID = {gmid:g} "
+                                 f"at {self.corner}, {self.temp:g} C")
+            found[name] = ((1 - s) * (1 - t) * corners[0, 0] + s * (1 - t) * corners[1, 0]
+                           + (1 - s) * t * corners[0, 1] + s * t * corners[1, 1])
         return found

@@ -22,6 +22,7 @@ VOLTAGE_RUN = ("vinj", ("vx", "vy"))
 CURRENT_RUN = ("iinj", ("ix", "iy"))
 FEWEST_POINTS = 20
 LARGEST_PHASE_STEP = 90.0
+NEGLIGIBLE_DB = -60.0
 LARGEST_START_PHASE = 90.0
 
 
@@ -99,7 +100,10 @@ def _phase(frequency, gain):
     if abs(phase[0]) >= LARGEST_START_PHASE:
         raise LoopGainError(f"the loop gain has {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, which is not negative "
                             "feedback at the bottom of the sweep (is the probe turned round?)")
-    step = np.abs(np.diff(phase))
+    # A notch far below 0 dB can turn the phase faster than any sweep follows. It moves no
+    # margin that a limit could see, so only steps where the loop gain is larger are refused.
+    level = 20 * np.log10(np.abs(gain))
+    step = np.abs(np.diff(phase)) * (np.maximum(level[:-1], level[1:]) > NEGLIGIBLE_DB)
     if step.max() > LARGEST_PHASE_STEP:
         at = frequency[step.argmax()]
         raise LoopGainError(f"the phase moves {step.max():.0f} deg between two points near {at:.3g} Hz, "
@@ -134,7 +138,7 @@ def margins(frequency, gain):
         raise LoopGainError("the loop gain never crosses 0 dB inside the sweep")
     share = level[crossings] / (level[crossings] - level[crossings + 1])
     crossing_phase = phase[crossings] + share * (phase[crossings + 1] - phase[crossings])
-    phase_margin = float(np.min(180 + crossing_phase))
+    phase_margin = float(np.min((crossing_phase + 360) % 360 - 180))
 
     # phase reaching -180 deg (mod 360) above the first crossover
     first, start = crossings[0], share[0]

@@ -293,3 +293,26 @@ def test_bench_agrees_with_hand_calculation(tmp_path, bench):
     # the tolerance must be far tighter than what a factor of 2 in the loop gain moves
     double_pm, double_gm = hand_margins(bench, scale=2.0)
     assert abs(double_pm - hand_pm) > 5 and abs(double_gm - hand_gm) > 5
+
+
+def notched(depth_db):
+    """good_loop with a sharp notch near 120 MHz whose floor lies depth_db below 0 dB."""
+    gain = good_loop()
+    floor = 10 ** (depth_db / 20)
+    near = np.abs(np.log10(FREQUENCY / 1.2e8)) < 0.03
+    phase = np.where(FREQUENCY < 1.2e8, 0.0, 150.0)
+    shaped = np.where(near, floor * np.exp(1j * np.radians(np.angle(gain, deg=True) + phase)), gain * np.exp(1j * np.radians(phase)))
+    return shaped
+
+
+def test_notch_far_below_0db_is_followed(tmp_path, capsys):
+    write_runs(tmp_path, good_loop())
+    plain = figures(tmp_path, capsys)
+    write_runs(tmp_path, notched(-120))
+    assert figures(tmp_path, capsys)[0] == pytest.approx(plain[0], abs=1e-6)
+
+
+def test_phase_jump_near_0db_fails(tmp_path, capsys):
+    write_runs(tmp_path, notched(-20))
+    assert loopgain.main(["loop", str(tmp_path)]) != 0
+    assert "too fast to follow" in capsys.readouterr().err

@@ -1,0 +1,484 @@
+"""The design step: opamp1 sized from its targets with the gm/ID tables, and its predicted figures."""
+
+import copy
+import math
+import os
+import shutil
+import subprocess
+import tempfile
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import gmid, loopgain, sizes
+
+BOLTZMANN = 1.380649e-23
+DC_HZ = 1e-3
+NOISE_HZ = 1e5
+FREQUENCIES = np.logspace(-3, 10, 13 * 50 + 1)
+
+# target key: (row of the limits file, which side of it the target must lie on)
+TARGET_ROWS = {
+    "dc_gain_db": ("dc_gain", "min"),
+    "ugb_mhz": ("unity_gain_bandwidth", "min"),
+    "phase_margin_deg": ("phase_margin", "min"),
+    "gain_margin_db": ("gain_margin", "min"),
+    "input_noise_nv": ("input_noise", "max"),
+    "cmfb_phase_margin_deg": ("cmfb_phase_margin", "min"),
+    "cmfb_gain_margin_db": ("cmfb_gain_margin", "min"),
+    "supply_current_ua": ("supply_current", "max"),
+}
+FIGURES = ("dc_gain_db", "ugb_mhz", "pm_deg", "gm_db", "cmfb_pm_deg", "cmfb_gm_db", "vn_100k", "idd_ua")
+SIZE_SECTIONS = ("bias", "currents", "device", "multiplier", "resistor", "capacitor")
+
+
+class DesignError(Exception):
+    pass
+
+
+def load_targets(path, limits_path):
+    """The design file, checked against the locked limits: no target may be looser than its row."""
+    path = Path(path)
+    try:
+        spec = tomllib.loads(path.read_text())
+        limits = tomllib.loads(Path(limits_path).read_text())
+    except FileNotFoundError as error:
+        raise DesignError(f"{error.filename}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: {error}") from None
+    for section in ("targets", "load", "nodes", "search", *SIZE_SECTIONS):
+        if section not in spec:
+            raise DesignError(f"{path}: no [{section}] section")
+    rows = {row["name"]: row for row in limits.get("spec", [])}
+    for key, (row, side) in TARGET_ROWS.items():
+        if key not in spec["targets"]:
+            raise DesignError(f"{path}: no target {key}")
+        if row not in rows or side not in rows[row]:
+            raise DesignError(f"{limits_path}: no {side} limit on row {row}")
+        target, limit = spec["targets"][key], rows[row][side]
+        if (target < limit) if side == "min" else (target > limit):
+            raise DesignError(f"{path}: target {key} = {target:g} is looser than the limit {limit:g} of row {row}")
+    return spec, gmid.points(limits_path), limits
+
+
+@dataclass
+class Operating:
+    vgs: float
+    gm: float
+    gds: float
+    gmb: float
+    cgg: float
+    cdd: float
+    cgd: float
+    gmid: float
+
+
+def bias(table, width, length, current, vds, vsb, diode=False):
+    """Operating point of a device of the given total width at a drain current in uA."""
+    current *= 1e-6
+
+    def density(vgs):
+        return table.point(length, vgs, vgs if diode else vds, vsb, ("ids",))["ids"] * width
+
+    low, high = (gmid.VDS[0], gmid.VDS[-1]) if diode else (gmid.VGS[1], gmid.VGS[-1])
+    if not density(low) < current < density(high):
+        raise DesignError(f"{table.device} W/L = {width:g}/{length:g} um can't carry {current * 1e6:g} uA "
+                          f"at {table.corner}, {table.temp:g} C")
+    for _ in range(50):
+        middle = math.sqrt(low * high)
+        if density(middle) < current:
+            low = middle
+        else:
+            high = middle
+    vgs = math.sqrt(low * high)
+    values = table.point(length, vgs, vgs if diode else vds, vsb)
+    # PSP reports intrinsic capacitances, so the overlaps and the drain junction are added here.
+    gate = values["cgg"] + values["cgsol"] + values["cgdol"]
+    drain = values["cjd"] + values["cgdol"] + max(values["cdd"], 0.0)
+    miller = values["cgdol"] + abs(values["cgd"])
+    return Operating(vgs, values["gm"] * width, values["gds"] * width, values["gmb"] * width, gate * width,
+                     drain * width, miller * width, values["gm"] / values["ids"])
+
+
+def passives(point, design, work):
+    """Resistance of one sense segment and capacitance per um^2 of cap_cmim at one corner, from ngspice."""
+    corner, process, temp = point["corner"], point["process"], point["temp"]
+    models = gmid._models() / "models"
+    segment = design["resistor"]["sense"]
+    deck = "\n".join([
+        f"* passives at {corner}, {temp:g} C",
+        f".lib {models}/cornerRES.lib res_{point['res']}", f".lib {models}/cornerCAP.lib cap_{point['cap']}",
+        f".temp {temp:g}",
+        "vr r 0 dc 0 ac 1", f"xr r 0 0 rppd w={segment['w']:g}u l={segment['l']:g}u",
+        "vs s 0 dc 0 ac 1", f"xs s s 0 rppd w={segment['w']:g}u l={segment['l']:g}u",
+        "vc c 0 dc 0 ac 1", "xc c 0 cap_cmim w=50u l=50u",
+        ".control", "ac lin 1 1k 1k", "let conductance = real(-i(vr))", "let susceptance = imag(-i(vc))",
+        "let substrate = imag(-i(vs))", "print conductance susceptance substrate", ".endc", ".end", ""])
+    folder = Path(work) / f"passives_{corner}_{temp:g}"
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        text = gmid._ngspice(deck, folder)
+        conductance, susceptance = gmid._printed(text, "conductance"), gmid._printed(text, "susceptance")
+        substrate = gmid._printed(text, "substrate")
+    except gmid.TableError as error:
+        raise DesignError(str(error)) from None
+    omega = 2 * math.pi * 1e3
+    return 1 / conductance, susceptance / omega / 2500.0, substrate / omega
+
+
+def operating_points(design, nodes, load, point):
+    """Every signal device at one point, with the node voltages that they set."""
+    nmos, pmos = point["tables"]["nmos"], point["tables"]["pmos"]
+    device, currents, multiplier = design["device"], design["currents"], design["multiplier"]
+    vdd, vcm = load["vdd"], load["vcm"]
+    source, drain = nodes["cascode_source"], nodes["load_drain"]
+
+    def size(name, m=1):
+        entry = device[name]
+        return entry["w"] * m, entry["l"]
+
+    ops = {}
+    tail = vcm - 0.7
+    for _ in range(6):
+        ops["input"] = bias(nmos, *size("input"), currents["input"], source - tail, tail)
+        tail = vcm - ops["input"].vgs
+    ops["second"] = bias(pmos, *size("second"), currents["second_stage"], vdd - vcm, 0.0)
+    first = vdd - ops["second"].vgs
+    ops["cascode"] = bias(nmos, *size("cascode"), currents["cascode"], first - source, source)
+    ops["sink"] = bias(nmos, *size("nunit", multiplier["sink"]), currents["sink"], source, 0.0)
+    ops["pcascode"] = bias(pmos, *size("pcascode"), currents["cascode"], drain - first, vdd - drain)
+    ops["load"] = bias(pmos, *size("punit", multiplier["load_fixed"]), currents["load_fixed"], vdd - drain, 0.0)
+    ops["cmfb"] = bias(pmos, *size("punit", multiplier["load_cmfb"]), currents["load_cmfb"], vdd - drain, 0.0)
+    ops["output_sink"] = bias(nmos, *size("nunit", multiplier["output_sink"]), currents["output_sink"], vcm, 0.0)
+    common = vcm - 0.7
+    for _ in range(6):
+        ops["negative_pair"] = bias(nmos, *size("negative_pair"), currents["negative_tail"], vcm - common, common)
+        common = vcm - ops["negative_pair"].vgs
+    width, length = size("triode")
+    triode = nmos.point(length, vdd - common, gmid.VDS[0], common)
+    ops["triode_conductance"] = triode["gds"] * width
+    half = currents["error_tail"] / 2
+    ops["error_load"] = bias(pmos, *size("punit", multiplier["error_load"]), half, 0.0, 0.0, diode=True)
+    etail = vcm - 1.2
+    for _ in range(6):
+        ops["error_pair"] = bias(nmos, *size("error_pair"), half, vdd - ops["error_load"].vgs - etail, etail)
+        etail = vcm - ops["error_pair"].vgs
+    nodes_found = {"tail": tail, "first": first, "negative_source": common, "error_tail": etail,
+                   "cmfb": vdd - ops["error_load"].vgs}
+    return ops, nodes_found
+
+
+def small_signal(design, load, ops, point, resistance, carea, segment_capacitance):
+    """The values the predictions are made from, per half circuit."""
+    device, multiplier = design["device"], design["multiplier"]
+    segment_count = 2 * design["resistor"]["sense"]["segments"]
+    capacitor = design["capacitor"]["ahuja"]
+    gneg = ops["negative_pair"].gm / (1 + ops["negative_pair"].gm / ops["triode_conductance"])
+    gr = 1 / (segment_count * resistance)
+    pc = ops["pcascode"]
+    pmos_side = (ops["load"].gds + ops["cmfb"].gds) * pc.gds / (pc.gm + pc.gmb + pc.gds)
+    kelvin = point["temp"] + 273.15
+
+    terms = []
+    for name, op, entry, m in (("sink", ops["sink"], "nunit", multiplier["sink"]),
+                               ("load", ops["load"], "punit", multiplier["load_fixed"]),
+                               ("cmfb", ops["cmfb"], "punit", multiplier["load_cmfb"])):
+        table = point["tables"][device[entry]["kind"]]
+        found = table.noise_at(device[entry]["l"], op.gmid)
+        area = device[entry]["w"] * m * device[entry]["l"]
+        terms.append((op.gm, found["gamma"], found["flicker"] / area))
+    pair = point["tables"]["nmos"].noise_at(device["input"]["l"], ops["input"].gmid)
+    return {
+        "kelvin": kelvin,
+        "gm1": ops["input"].gm, "gmc": ops["cascode"].gm + ops["cascode"].gmb, "gmc_gate": ops["cascode"].gm,
+        "gdsc": ops["cascode"].gds,
+        "gm2": ops["second"].gm,
+        "gx": ops["input"].gds + ops["sink"].gds, "gx_common": ops["sink"].gds,
+        "g1": pmos_side,
+        "go": gr + ops["second"].gds + ops["output_sink"].gds + ops["negative_pair"].gds - gneg,
+        "go_common": ops["second"].gds + ops["output_sink"].gds + ops["negative_pair"].gds,
+        "cx": ops["input"].cdd + ops["sink"].cdd + ops["cascode"].cgg,
+        "c1": ops["second"].cgg + ops["cascode"].cdd + pc.cdd,
+        "co": (load["capacitance_pf"] * 1e-12 + ops["second"].cdd + ops["output_sink"].cdd + ops["input"].cgg
+               + ops["negative_pair"].cdd + ops["negative_pair"].cgg + segment_count * segment_capacitance / 2),
+        "cgd2": ops["second"].cgd,
+        "cc": capacitor["count"] * capacitor["w"] * capacitor["l"] * carea,
+        "gneg": gneg, "gr": gr,
+        "gm_error": ops["error_pair"].gm, "gm_error_load": ops["error_load"].gm,
+        "gm_cmfb": ops["cmfb"].gm,
+        "c_cmfb": ops["error_load"].cgg + ops["error_load"].cdd + ops["error_pair"].cdd + 2 * ops["cmfb"].cgg,
+        "r_sense": segment_count * resistance,
+        "c_sense": segment_count * segment_capacitance / 2 + ops["error_pair"].cgg / 2,
+        "gamma1": pair["gamma"], "flicker1": pair["flicker"] / (device["input"]["w"] * device["input"]["l"]),
+        "noise_terms": terms,
+        "idd_ua": supply(design),
+    }
+
+
+def supply(design):
+    currents = design["currents"]
+    return (design["bias"]["ibias"] + 3 * currents["bias_branch"] + currents["tail"] + 2 * currents["sink"]
+            + 2 * currents["second_stage"] + currents["error_tail"])
+
+
+def _network(values, frequencies, gx, go, inject):
+    """Node voltages of the three-node half circuit (cascode source, first-stage output, output)."""
+    s = 2j * math.pi * np.asarray(frequencies)
+    gmc, gdsc, cc, cgd = values["gmc"], values["gdsc"], values["cc"], values["cgd2"]
+    matrix = np.zeros((len(s), 3, 3), complex)
+    matrix[:, 0, 0] = gx + gmc + gdsc + s * (values["cx"] + cc)
+    matrix[:, 0, 1] = -gdsc
+    matrix[:, 0, 2] = -s * cc
+    matrix[:, 1, 0] = -(gmc + gdsc)
+    matrix[:, 1, 1] = gdsc + values["g1"] + s * (values["c1"] + cgd)
+    matrix[:, 1, 2] = -s * cgd
+    matrix[:, 2, 0] = -s * cc
+    matrix[:, 2, 1] = values["gm2"] - s * cgd
+    matrix[:, 2, 2] = go + s * (values["co"] + cc + cgd)
+    source = np.zeros((len(s), 3, 1), complex)
+    source[:, inject[0], 0] = inject[1]
+    return np.linalg.solve(matrix, source)[:, :, 0]
+
+
+def differential_gain(values, frequencies=FREQUENCIES):
+    """Open-loop differential gain vout / vin, which is also the loop gain in unity feedback."""
+    return _network(values, frequencies, values["gx"], values["go"], (0, -values["gm1"]))[:, 2]
+
+
+def common_mode_loop(values, frequencies=FREQUENCIES):
+    """Loop gain of the common-mode feedback, broken between cmfb_out and cmfb_in."""
+    s = 2j * math.pi * np.asarray(frequencies)
+    transfer = _network(values, frequencies, values["gx_common"], values["go_common"], (1, 1.0))[:, 2]
+    error = (values["gm_error"] / 2) / (values["gm_error_load"] + s * values["c_cmfb"])
+    sense = 1 / (1 + s * values["r_sense"] * values["c_sense"])
+    return -transfer * values["gm_cmfb"] * error * sense
+
+
+def input_noise(values):
+    """Differential input-referred density at 100 kHz in nV/rtHz, thermal and flicker of every device that adds."""
+    four_kt = 4 * BOLTZMANN * values["kelvin"]
+    gm1 = values["gm1"]
+    current = four_kt * values["gamma1"] * gm1 + gm1 ** 2 * values["flicker1"]
+    for gm, gamma, flicker in values["noise_terms"]:
+        current += four_kt * gamma * gm + gm ** 2 * flicker
+    return math.sqrt(2 * current) / gm1 * 1e9
+
+
+def figures(values):
+    """Every predicted figure from the small-signal values of one point."""
+    gain = differential_gain(values)
+    level = 20 * np.log10(np.abs(gain))
+    below = np.flatnonzero(level < 0)
+    if len(below) == 0 or below[0] == 0:
+        raise DesignError("the predicted gain never crosses 0 dB")
+    k = below[0]
+    share = level[k - 1] / (level[k - 1] - level[k])
+    ugb = 10 ** (np.log10(FREQUENCIES[k - 1]) + share * (np.log10(FREQUENCIES[k]) - np.log10(FREQUENCIES[k - 1])))
+    try:
+        pm, gm = loopgain.margins(FREQUENCIES, gain)
+        cm_pm, cm_gm = loopgain.margins(FREQUENCIES, common_mode_loop(values))
+    except loopgain.LoopGainError as error:
+        raise DesignError(f"predicted loop: {error}") from None
+    return {"dc_gain_db": float(level[0]), "ugb_mhz": float(ugb / 1e6), "pm_deg": pm, "gm_db": gm,
+            "cmfb_pm_deg": cm_pm, "cmfb_gm_db": cm_gm, "vn_100k": input_noise(values), "idd_ua": values["idd_ua"],
+            "gm1_us": values["gm1"] * 1e6, "gmc_us": values["gmc"] * 1e6, "gm2_us": values["gm2"] * 1e6,
+            "cascode_ratio": values["gmc_gate"] / values["gm1"],
+            "cmfb_constant_us": values["gm_cmfb"] * values["gm_error"] / 2 / values["gm_error_load"] * 1e6,
+            "gneg_us": values["gneg"] * 1e6, "gr_us": values["gr"] * 1e6}
+
+
+class Designer:
+    """Holds the targets, the tables and the passives of every point while the sizes are chosen."""
+
+    def __init__(self, spec, points, tables_folder, work):
+        self.spec, self.points = spec, []
+        corners = {}
+        for corner, process, temp in points:
+            entry = {"corner": corner, "process": process, "temp": temp,
+                     "tables": {device: gmid.Table.load(tables_folder, device, corner, temp) for device in gmid.DEVICES}}
+            self.points.append(entry)
+            corners[corner] = entry
+        self.work = work
+
+    def attach_corners(self, limits):
+        for entry in self.points:
+            corner = next(c for c in limits["corner"] if c["name"] == entry["corner"])
+            entry["res"], entry["cap"] = corner.get("res", "typ"), corner.get("cap", "typ")
+
+    def values(self, design, point):
+        ops, _ = operating_points(design, self.spec["nodes"], self.spec["load"], point)
+        return small_signal(design, self.spec["load"], ops, point, *point["passives"])
+
+    def all_values(self, design):
+        return [self.values(design, point) for point in self.points]
+
+    def measure_passives(self, design):
+        for point in self.points:
+            point["passives"] = passives(point, design, self.work)
+
+
+def _fingered(entry, finger, fingers=None):
+    fingers = fingers or entry["ng"]
+    entry["ng"] = fingers
+    entry["w"] = round(finger * fingers, 4)
+
+
+def _bisect(low, high, good, step):
+    """Smallest value on a grid of step between low and high for which good() holds; good must rise with it."""
+    low, high = round(low / step), round(high / step)
+    if not good(high * step):
+        return None
+    while high - low > 1:
+        middle = (low + high) // 2
+        if good(middle * step):
+            high = middle
+        else:
+            low = middle
+    return high * step if not good(low * step) else low * step
+
+
+def solve(targets_path, limits_path, tables_folder, work):
+    """Sizes of opamp1 that meet every target in prediction, with the predictions at every point."""
+    spec, points, limits = load_targets(targets_path, limits_path)
+    targets, search = spec["targets"], spec["search"]
+    designer = Designer(spec, points, tables_folder, work)
+    designer.attach_corners(limits)
+    design = {section: copy.deepcopy(spec[section]) for section in SIZE_SECTIONS}
+    designer.measure_passives(design)
+
+    # input pair from the noise target and the area floor
+    entry = design["device"]["input"]
+    area_floor = targets["input_area_um2"] / (entry["l"] * entry["ng"])
+
+    def quiet(finger):
+        _fingered(entry, finger)
+        return all(input_noise(v) <= targets["input_noise_nv"] for v in designer.all_values(design))
+
+    start = max(search["input_finger"][0], math.ceil(area_floor / 0.04) * 0.04)
+    finger = _bisect(start, search["input_finger"][1], quiet, 0.04)
+    if finger is None:
+        raise DesignError(f"no input finger up to {search['input_finger'][1]:g} um meets {targets['input_noise_nv']:g} nV/rtHz")
+    _fingered(entry, finger)
+
+    # Ahuja capacitor from the bandwidth target at the slowest point, as square cmim units
+    capacitor = design["capacitor"]["ahuja"]
+    area = min(v["gm1"] / (2 * math.pi * targets["ugb_mhz"] * 1e6) / point["passives"][1]
+               for v, point in zip(designer.all_values(design), designer.points))
+    typical_carea = sorted(point["passives"][1] for point in designer.points)[len(designer.points) // 2]
+    count = max(1, math.ceil(area * typical_carea / (search["capacitor_largest_pf"] * 1e-12)))
+    side = math.floor(math.sqrt(area / count) * 100) / 100
+    capacitor.update(count=count, w=side, l=side)
+
+    # cascode from the ratio gmc / gm1 at every point
+    cascode = design["device"]["cascode"]
+
+    def strong(finger):
+        _fingered(cascode, finger, search["cascode_fingers"])
+        return all(v["gmc_gate"] >= targets["cascode_ratio"] * v["gm1"] for v in designer.all_values(design))
+
+    finger = _bisect(*search["cascode_finger"], strong, 0.04)
+    if finger is None:
+        raise DesignError(f"no cascode finger up to {search['cascode_finger'][1]:g} um reaches gmc = {targets['cascode_ratio']:g} x gm1")
+    _fingered(cascode, finger, search["cascode_fingers"])
+
+    # triode length for the negative-conductance share at the typical point
+    triode = design["device"]["triode"]
+    typical = next(p for p in designer.points if p["process"] == "tt" and p["temp"] == 27) if any(
+        p["process"] == "tt" and p["temp"] == 27 for p in designer.points) else designer.points[0]
+
+    def small(length):
+        triode["l"] = length
+        v = designer.values(design, typical)
+        return v["gneg"] <= targets["negative_share"] * v["gr"]
+
+    length = _bisect(*search["triode_lengths"], small, 1.0)
+    if length is None:
+        raise DesignError(f"no triode length up to {search['triode_lengths'][1]:g} um keeps Gneg under {targets['negative_share']:g} x GR")
+    triode["l"] = length
+
+    # second stage from the phase and gain margins
+    second = design["device"]["second"]
+    for width in search["second_widths"]:
+        second.update(w=float(width), ng=search["second_fingers"])
+        try:
+            found = [figures(v) for v in designer.all_values(design)]
+        except DesignError:
+            continue
+        if all(f["pm_deg"] >= targets["phase_margin_deg"] and f["gm_db"] >= targets["gain_margin_db"] for f in found):
+            break
+    else:
+        raise DesignError("no second-stage width meets the phase and gain margin targets")
+
+    return design, predict(designer, design, targets)
+
+
+def predict(designer, design, targets=None):
+    predicted, halved, misses = {}, {}, []
+    for point in designer.points:
+        name = f"{point['corner']}_{point['temp']:g}"
+        values = designer.values(design, point)
+        predicted[name] = figures(values)
+        values["cc"] /= 2
+        halved[name] = {key: figures(values)[key] for key in ("pm_deg", "gm_db", "ugb_mhz")}
+    if targets:
+        checks = {"dc_gain_db": ("dc_gain_db", 1), "ugb_mhz": ("ugb_mhz", 1), "phase_margin_deg": ("pm_deg", 1),
+                  "gain_margin_db": ("gm_db", 1), "input_noise_nv": ("vn_100k", -1),
+                  "cmfb_phase_margin_deg": ("cmfb_pm_deg", 1), "cmfb_gain_margin_db": ("cmfb_gm_db", 1),
+                  "supply_current_ua": ("idd_ua", -1)}
+        for key, (figure, sense) in checks.items():
+            worst = min(sense * f[figure] for f in predicted.values()) * sense
+            if sense * worst < sense * targets[key]:
+                misses.append(f"{key}: predicted {worst:.4g} against the target {targets[key]:g}")
+    return {"predicted": predicted, "cc_half": halved, "misses": misses}
+
+
+def _toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(_toml_value(item) for item in value) + "]"
+    if isinstance(value, float):
+        return f"{value:.6g}" if ("e" in f"{value:.6g}" or "." in f"{value:.6g}") else f"{value:.6g}.0"
+    return str(value)
+
+
+def _toml_tables(table, prefix=""):
+    lines, nested = [], []
+    for key, value in table.items():
+        if isinstance(value, dict):
+            nested.append((key, value))
+        else:
+            lines.append(f"{key} = {_toml_value(value)}")
+    out = []
+    if lines:
+        out += ([f"[{prefix}]"] if prefix else []) + lines + [""]
+    for key, value in nested:
+        out += _toml_tables(value, f"{prefix}.{key}" if prefix else key)
+    return out
+
+
+def write(design, result, path, command):
+    """design.toml: a complete sizes file with the predicted figures, written whole or not at all."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    body = {**design, "predicted": result["predicted"], "cc_half": result["cc_half"]}
+    text = "\n".join([f"# Generated by `{command}`; do not edit.",
+                      "# Sizes solved from the targets with the gm/ID tables, then the predicted figures at every",
+                      "# point and the margins with the Ahuja capacitors halved.", "", *_toml_tables(body)])
+    if result["misses"]:
+        text += "\n# Targets the prediction misses:\n" + "".join(f"# {miss}\n" for miss in result["misses"])
+    partial = path.with_suffix(".partial")
+    partial.write_text(text)
+    sizes.load(partial)
+    partial.replace(path)
+    return path
+
+
+def run(targets_path, limits_path, tables_folder, out_path, command):
+    with tempfile.TemporaryDirectory() as work:
+        design, result = solve(targets_path, limits_path, tables_folder, work)
+    return write(design, result, out_path, command), result
