@@ -473,7 +473,7 @@ def write(design, result, path, command):
         text += "\n# Targets the prediction misses:\n" + "".join(f"# {miss}\n" for miss in result["misses"])
     partial = path.with_suffix(".partial")
     partial.write_text(text)
-    sizes.load(partial)
+    sizes.check_input_pair(sizes.load(partial), partial)
     partial.replace(path)
     return path
 

@@ -31,11 +31,18 @@ def load(path):
         finger = dev["w"] / dev["ng"]
         if finger < 0.3 - 1e-9 or abs(round(finger * 100) - finger * 100) > 1e-6:
             raise SizesError(f"{path}: device {name} has fingers of {finger:g} um, not a multiple of 10 nm of 0.3 um or more")
-    pair = table["device"].get("input")
-    if pair is None:
+    if "input" not in table["device"]:
         raise SizesError(f"{path}: no device input")
+    return table
+
+
+def check_input_pair(table, path="sizes"):
+    """A designed input pair has fingers on a 40 nm grid of 1.2 um or more.
+
+    The shrunk-pair fault divides the finger by 4, which must still draw on the 10 nm grid. The
+    views take any finger that the PCells draw, so that the fault itself can be built.
+    """
+    pair = table["device"]["input"]
     finger = pair["w"] / pair["ng"]
-    # The shrunk-pair fault divides the finger by 4, which must stay on the 10 nm grid.
     if finger < 1.2 - 1e-9 or abs(round(finger / 0.04) - finger / 0.04) > 1e-6:
         raise SizesError(f"{path}: input-pair fingers of {finger:g} um are not a multiple of 40 nm of 1.2 um or more")
-    return table

@@ -63,11 +63,25 @@ def test_finger_limits(tmp_path, finger, good):
 def test_input_pair_finger_limits(tmp_path, finger, good):
     copy = tmp_path / "sizes.toml"
     copy.write_text(re.sub(r"(\[device.input\]\nkind = \"nmos\"\nw = )[\d.]+(\nl = [\d.]+\nng = )\d+", rf"\g<1>{finger * 4:g}\g<2>4", SIZES.read_text()))
+    table = sizes.load(copy)
     if good:
-        sizes.load(copy)
+        sizes.check_input_pair(table)
     else:
         with pytest.raises(sizes.SizesError):
-            sizes.load(copy)
+            sizes.check_input_pair(table)
+
+
+def test_committed_input_pair_keeps_the_rule():
+    sizes.check_input_pair(sizes.load(SIZES))
+
+
+def test_quarter_pair_still_draws(tmp_path):
+    copy = tmp_path / "sizes.toml"
+    text = SIZES.read_text()
+    pair = sizes.load(SIZES)["device"]["input"]
+    copy.write_text(re.sub(r"(\[device.input\]\nkind = \"nmos\"\nw = )[\d.]+", rf"\g<1>{pair['w'] / 4:g}", text))
+    table = sizes.load(copy)
+    assert table["device"]["input"]["w"] == pytest.approx(pair["w"] / 4)
 
 
 def test_missing_file_fails(tmp_path):
