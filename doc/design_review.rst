@@ -25,12 +25,12 @@ The findings below come from "Design review of the opamp1 plan", which was writt
    * - 3
      - With Ahuja compensation and gmc close to gm1 the loop gain crosses 0 dB a second time near 30 MHz, which a first-crossing phase margin misses.
      - high
-     - The cascode runs at 24 uA against 14 uA in the input device, giving gmc / gm1 of 2.3 at the typical corner (doc/opamp1_sizing.rst). The loop bench reports the smallest margin over every 0 dB crossing.
+     - The cascode runs at 24 uA against 14 uA in the input device, and the design step widens it until its gm alone is 2.2 x gm1 or more at every point. The loop bench reports the smallest margin over every 0 dB crossing.
      - loop bench with opsizer.loopgain, the phase_margin and gain_margin rows, and tests/test_loopgain.py (two crossings in both orders).
    * - 4
      - The common-mode correction enters at the first-stage output, where the Ahuja path has a left-half-plane zero. A large loop constant K gives a second crossing near 35 MHz.
      - high
-     - K is about 27 uS per side against 0.13 x gmc of 72 uS, and the error amplifier's output is a diode node whose pole lies far above the crossover.
+     - The design step predicts K of 29 uS per side at tt, 27 C against 0.13 x gmc of 68 uS, and reports any point where K exceeds it. The error amplifier's output is a diode node whose pole (near 1.8 MHz) lies above the 0.5 MHz crossover.
      - cmloop bench, cmfb_phase_margin and cmfb_gain_margin rows.
    * - 5
      - CI wrote the refined sizes and the LEF into committed paths, so the rebuilt check compared a file with itself.
@@ -40,13 +40,13 @@ The findings below come from "Design review of the opamp1 plan", which was writt
    * - 6
      - The Ahuja capacitor halved left the phase margin near 80 degrees in a design sized by the Miller rule, so the fault would be missed.
      - medium
-     - The second stage runs at 6.6 uA with gm2 of about 60 uS (Ahuja pole pair, not the Miller rule).
-     - open: the Cc / 2 prediction comes with the design step, and the fault is planted after it (adc:fault:ahuja_cap_halved).
+     - The design step sizes the second stage by the Ahuja pole pair and the margin targets, not the Miller rule: 6.5 uA with gm2 of 27 uS. It predicts 47 to 53 deg at Cc / 2.
+     - the [[fault]] tests/faults/ahuja_cap_halved.patch, which failed phase_margin at all nine points (52.3 to 57.7 deg after extraction).
    * - 7
      - The gm/ID tables held no noise data, so no noise tolerance could both pass an honest prediction and fail a halved gm1.
      - medium
-     - gmid runs .noise on each device for the thermal and flicker terms.
-     - open: adc:sizer:gmid_tables and adc:sizer:prediction_agreement.
+     - gmid runs .noise on each device for the thermal and flicker terms, and the design step predicts noise from them.
+     - tests/test_agreement.py: noise predicted within 1.01 times in power at tt, 27 C, and a halved gm1 fails at 2.8 times.
    * - 8
      - The guard-ring check required a closed Cont ring, which no DRC-clean layout has.
      - medium

@@ -1,12 +1,13 @@
 opamp1 sizing
 =============
 
-This note gives the hand calculation behind designs/opamp1.sizes.toml, the first cut of the first-integrator opamp. The sizing tool will replace it in a later step. Every small-signal value quoted here is an ngspice operating point of the schematic (the kit's PSP models, unity feedback, outputs at vcm), read with ``@n.xdut.NAME.nsg13_hv_nmos[gm]`` and the like.
+The sizes of opamp1 in designs/opamp1.sizes.toml come from the design step (``opsizer design``), promoted with ``make promote-design``. The first cut was sized by hand, and that calculation is kept below because the design step follows the same reasoning. Every small-signal value quoted in the hand calculation is an ngspice operating point of the first-cut schematic (commit 44cad3e), read with ``@n.xdut.NAME.nsg13_hv_nmos[gm]`` and the like.
 
 Circuit
 -------
 
-The opamp is a fully differential two-stage amplifier from 3.3 V with thick-oxide devices only.
+
+The opamp is a fully differential two-stage amplifier from 3.3 V with thick-oxide devices only. The sizes in this section are those of the first cut; the design step changes five of them (see Design step).
 
 * The first stage is a telescopic cascode. The nMOS input pair (XIP, XIN) sits on a 28 uA tail (XT). Each cascode source (xp, xn) has a long-channel nMOS sink of 10 uA (XSP, XSN), so the nMOS cascodes (XCP, XCN) carry 24 uA against 14 uA in the input devices. The load on each side is a pMOS cascode (XPCP, XPCN) on two parallel pMOS sources: a fixed one of 8 uA (XLP, XLN, gate vbp) and one of 16 uA set by the common-mode loop (XFP, XFN, gate cmfb_in).
 * The second stage is a pMOS common-source device (XOP, XON) with an nMOS sink of 6 uA (XKP, XKN).
@@ -38,8 +39,8 @@ Branch currents
 
 The ngspice supply current is 73.3 to 73.6 uA over the nine points, against the 80 uA design target and the 100 uA limit.
 
-Hand calculation
-----------------
+Hand calculation of the first cut
+---------------------------------
 
 **Noise and the input pair.** The thermal floor of the pair is 2 x 4kT gamma / gm1 x (1 + rho), where rho is the sum of the load and sink transconductances over gm1. At ss and 85 C we have gm1 = 211 uS, loads 35.5 + 70.2 uS and sink 55.5 uS, so rho = 0.76. With gamma near 0.6 in moderate inversion this is 14.1 nV/rtHz. The simulated density there is 19.2 nV/rtHz, so flicker and the other devices add about 13 nV/rtHz in power terms. The pair is W/L = 96/2 um at 14 uA (gm/ID of 17.3 at the typical corner and 15.1 at ss and 85 C). Each device is 192 um^2, above the 80 um^2 of the budget, in 12 fingers of 8 um, which are a multiple of 40 nm, so a quarter finger (2 um) still lies on the 10 nm grid.
 
@@ -92,12 +93,12 @@ GR is 1 / (16 x Rseg) with Rseg from the rppd sheet resistance of each corner (2
 Power-up
 --------
 
-The powerup bench ramps vdd and vcm from 0 in 10 us with the opamp in unity feedback, then pulls outp towards vdd and outn towards ground through 10 kOhm switches from 40 to 60 us, and reads the outputs 90 us after release. The own rows powerup_differential (at most 10 mV) and powerup_common_mode (within 50 mV of vcm) of signoff/opamp1.toml hold it at every point. On the schematic (``signoff sim signoff/opamp1.toml powerup --schematic``) the kick drove the outputs 1.6 to 1.9 V apart, the differential output returned to below 0.1 uV at all nine points, and the common mode settled 9 to 23 mV above vcm, so no latched state was seen.
+The powerup bench ramps vdd and vcm from 0 in 10 us with the opamp in unity feedback, then pulls outp towards vdd and outn towards ground through 10 kOhm from 40 to 60 us, and reads the outputs 80 to 90 us after release. The own rows powerup_differential (at most 10 mV) and powerup_common_mode (within 50 mV of vcm) of signoff/opamp1.toml hold it at every point. On the first-cut schematic (``signoff sim signoff/opamp1.toml powerup --schematic``, with the kick then drawn as two switches) the kick drove the outputs 1.6 to 1.9 V apart, the differential output returned to below 0.1 uV at all nine points, and the common mode settled 9 to 23 mV above vcm, so no latched state was seen.
 
-Schematic figures
------------------
+Schematic figures of the first cut
+----------------------------------
 
-These come from ``signoff sim signoff/opamp1.toml BENCH --schematic`` on the committed sizes (the schematic netlist, no parasitics).
+These come from ``signoff sim signoff/opamp1.toml BENCH --schematic`` on the first-cut sizes (the schematic netlist, no parasitics).
 
 .. list-table::
    :header-rows: 1
@@ -141,12 +142,93 @@ These come from ``signoff sim signoff/opamp1.toml BENCH --schematic`` on the com
 
 Each loop crosses 0 dB once. The differential loop crosses at 4.6 MHz and its phase reaches -180 deg near 32 MHz, 10.6 dB down, which is the plateau of (gm1 / gmc)(1 + Cx / Cc) that the Stability section of the architecture describes. The common-mode loop crosses at 0.5 MHz, nine times lower, and reaches -180 deg near 2.5 MHz. The cmloop bench holds the opamp inputs at AC through the same 1 GOhm and 1 kF as the ac bench. With the outputs wired to the inputs, the input common mode would follow the output and close a second, positive loop through the tail's output conductance, which puts a right-half-plane pole into the probe's loop gain and leaves no margin to read.
 
+
+Design step
+-----------
+
+``opsizer design designs/opamp1.toml signoff/opamp1.limits.toml build/gmid build/opamp1/design.toml`` keeps the topology, the branch currents and the unit devices of the first cut, and chooses five sizes from the targets of designs/opamp1.toml. Every target lies at or inside its limit, and the step refuses one that does not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Size
+     - Chosen from
+     - Result
+   * - input pair width (12 fingers on a 40 nm grid, 80 um^2 or more)
+     - noise of 20 nV/rtHz or less at every point
+     - 85.44 um (7.12 um fingers), L = 2 um
+   * - Ahuja capacitor (square cap_cmim units of 5 pF or less)
+     - unity-gain frequency of 3.5 MHz or more at the slowest point
+     - 2 x 52.9 um x 52.9 um per side, 8.4 pF
+   * - cascode width (8 fingers)
+     - gm of the cascode at least 2.2 x gm1 at every point, without its body transconductance
+     - 77.44 um, L = 0.6 um
+   * - triode length
+     - Gneg at most half of GR at tt, 27 C
+     - 79 um
+   * - second-stage width
+     - the smallest of a list that keeps 65 deg and 8 dB of margin at every point
+     - 2 um, L = 1 um (gm2 of 27 uS at tt, 27 C)
+
+Each device is looked up in the gm/ID tables at its branch current, with VDS and VSB from assumed node voltages (cascode source 1.38 V, pMOS load drain 2.85 V) and from the gate voltages found on the way. The capacitances are PSP's intrinsic values plus the gate overlaps and the drain junction, which the tables carry as well. The sense resistance and the cmim capacitance per um^2 come from a small ngspice run at each point. The predictions then come from four pieces:
+
+* a three-node model of the differential half circuit (cascode source, first-stage output, output) with gm1, gm + gmb of the cascode, gm2, Cc, the Miller capacitance of the second stage and every conductance and capacitance on the three nodes; its response is the loop gain in unity feedback, read by opsizer.loopgain for the margins over every crossing;
+* the same network driven at the first-stage output for the common-mode loop, with the error amplifier's diode pole, the mirror into the CMFB loads and the RC of the sense string;
+* input noise as the sum of 4kT gamma gm and gm^2 times the flicker density of the pair, the sinks and both pMOS loads, referred through gm1, with gamma and the flicker density from the .noise points of the tables;
+* the supply current as the sum of the branch currents.
+
+The agreement test (tests/test_agreement.py) renders the netlist of build/opamp1/design.toml and runs the ac, loop, cmloop, noise and supply benches at tt, 27 C. At the committed sizes it read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Predicted
+     - ngspice, schematic
+     - Tolerance
+   * - dc_gain_db
+     - 105.1
+     - 103.8
+     - 6 dB
+   * - ugb_mhz
+     - 4.56
+     - 4.54
+     - 2 times
+   * - pm_deg
+     - 68.2
+     - 71.0
+     - 10 deg
+   * - gm_db
+     - 10.3
+     - 10.7
+     - 3 dB
+   * - vn_100k
+     - 17.0
+     - 17.0
+     - 1.6 times in power
+   * - idd_ua
+     - 73.0
+     - 73.4
+     - 1.1 times
+   * - cmfb_pm_deg
+     - 69.8
+     - 68.7
+     - 10 deg
+   * - cmfb_gm_db
+     - 24.7
+     - 11.7
+     - 3 dB, a listed miss
+
+The same test halves gm1 in a copy of the prediction inputs. That copy predicts 28.2 nV/rtHz (a power ratio of 2.8), 2.2 MHz and 16.3 dB of gain margin, and so fails three tolerances, as it must. The common-mode gain margin is the one prediction that misses. The model follows the common-mode loop to 1 MHz within 1 dB and 1 deg, but above it the simulated loop loses phase faster than the error-amplifier and sense poles explain, so the model reads 13 dB too much margin. It stands in signoff/pending under adc:sizer:prediction_agreement until the missing pole is found.
+
+The step also predicts the phase margin with the Ahuja capacitors halved: 47 to 53 deg over the nine points. The planted fault tests/faults/ahuja_cap_halved.patch removes one of the two cmim units per side, and the sign-off read 52.3 to 57.7 deg after extraction, so phase_margin failed at all nine points and the fault was caught.
+
 After extraction
 ----------------
 
-The layout (27,549 um^2) is clean in the kit's DRC and matches the schematic in LVS. signoff extracts it with wiring capacitance (1004 fF in all) and runs every bench on that netlist. The table gives every binding row at the nine points, from the sign-off in CI on a clean clone (``signoff run signoff/opamp1.toml``, commit 44cad3e, SIGNOFF PASS). The wiring moves no figure by more than 0.6 dB, 0.1 MHz or 1.4 deg against the schematic figures above.
+The layout of the tool-sized design (27,015 um^2) is clean in the kit's DRC and matches the schematic in LVS. signoff extracts it with wiring capacitance and runs every bench on that netlist. The table gives the design step's prediction beside the extracted figure at each point, from ``signoff run signoff/opamp1.toml`` at commit 25be626 (SIGNOFF PASS, 120 s on 2 cores).
 
-.. list-table:: opamp1 after extraction (signoff run, commit 44cad3e)
+.. list-table:: predicted / after extraction
    :header-rows: 1
 
    * - Point
@@ -159,86 +241,87 @@ The layout (27,549 um^2) is clean in the kit's DRC and matches the schematic in 
      - CM GM (dB)
      - IDD (uA)
    * - tt, 0 C
-     - 111.0
-     - 4.84
-     - 77.6
-     - 10.5
-     - 15.2
-     - 70.1
-     - 15.8
-     - 73.4
+     - 106.4 / 104.7
+     - 4.80 / 4.79
+     - 68.2 / 70.9
+     - 10.3 / 10.4
+     - 15.9 / 15.8
+     - 69.5 / 68.6
+     - 24.3 / 12.6
+     - 73.0 / 73.4
    * - tt, 27 C
-     - 110.0
-     - 4.59
-     - 77.7
-     - 10.5
-     - 16.3
-     - 70.3
-     - 15.9
-     - 73.4
+     - 105.1 / 103.8
+     - 4.56 / 4.55
+     - 68.2 / 70.9
+     - 10.3 / 10.4
+     - 17.0 / 16.9
+     - 69.8 / 68.8
+     - 24.7 / 12.6
+     - 73.0 / 73.4
    * - tt, 85 C
-     - 107.9
-     - 4.09
-     - 77.7
-     - 10.3
-     - 18.7
-     - 70.7
-     - 16.1
-     - 73.4
+     - 102.9 / 102.1
+     - 4.06 / 4.06
+     - 68.5 / 70.9
+     - 10.2 / 10.3
+     - 19.6 / 19.4
+     - 70.4 / 69.2
+     - 25.7 / 12.7
+     - 73.0 / 73.4
    * - ss, 0 C
-     - 112.1
-     - 4.30
-     - 78.4
-     - 10.8
-     - 15.5
-     - 72.1
-     - 16.3
-     - 73.3
+     - 107.3 / 105.7
+     - 4.28 / 4.26
+     - 69.3 / 71.7
+     - 10.5 / 10.7
+     - 16.2 / 16.1
+     - 71.6 / 70.7
+     - 25.1 / 13.1
+     - 73.0 / 73.3
    * - ss, 27 C
-     - 111.1
-     - 4.08
-     - 78.4
-     - 10.8
-     - 16.6
-     - 72.2
-     - 16.4
-     - 73.3
+     - 106.0 / 104.8
+     - 4.07 / 4.05
+     - 69.4 / 71.7
+     - 10.4 / 10.6
+     - 17.4 / 17.2
+     - 71.8 / 70.8
+     - 25.5 / 13.1
+     - 73.0 / 73.3
    * - ss, 85 C
-     - 109.2
-     - 3.64
-     - 78.5
-     - 10.7
-     - 19.1
-     - 72.3
-     - 16.4
-     - 73.3
+     - 103.8 / 103.2
+     - 3.62 / 3.61
+     - 69.7 / 71.7
+     - 10.4 / 10.6
+     - 20.0 / 19.8
+     - 72.4 / 70.9
+     - 26.5 / 13.0
+     - 73.0 / 73.3
    * - ff, 0 C
-     - 109.5
-     - 5.50
-     - 76.6
-     - 10.2
-     - 14.9
-     - 67.6
-     - 15.2
-     - 73.6
+     - 105.4 / 103.3
+     - 5.45 / 5.44
+     - 66.5 / 69.7
+     - 10.1 / 10.2
+     - 15.6 / 15.5
+     - 67.0 / 66.0
+     - 23.4 / 12.0
+     - 73.0 / 73.6
    * - ff, 27 C
-     - 108.5
-     - 5.22
-     - 76.6
-     - 10.1
-     - 16.0
-     - 67.8
-     - 15.3
-     - 73.6
+     - 104.2 / 102.4
+     - 5.17 / 5.17
+     - 66.6 / 69.7
+     - 10.1 / 10.1
+     - 16.7 / 16.6
+     - 67.3 / 66.2
+     - 23.8 / 12.0
+     - 73.0 / 73.6
    * - ff, 85 C
-     - 106.2
-     - 4.65
-     - 76.6
-     - 10.1
-     - 18.4
-     - 68.3
-     - 15.5
-     - 73.6
+     - 101.9 / 100.7
+     - 4.62 / 4.61
+     - 66.9 / 69.8
+     - 10.0 / 10.0
+     - 19.2 / 19.0
+     - 67.9 / 66.7
+     - 24.8 / 12.2
+     - 73.0 / 73.6
+
    * - limit
      - 90 or more
      - 3 or more
@@ -249,6 +332,8 @@ The layout (27,549 um^2) is clean in the kit's DRC and matches the schematic in 
      - 6 or more
      - 100 or less
 
-The power-up rows held at every point after extraction too: the differential output 90 us after the kick was below 0.01 uV, and the common mode settled 9 to 23 mV above vcm.
+The power-up rows held at every point after extraction: the differential output 80 to 90 us after the kick stayed below 0.01 uV, and the common mode settled 9 to 22 mV above vcm.
 
-The two planted faults were caught in the same run: the Metal5 bar from outp to outn (tests/faults/output_short.patch) failed lvs, and the input pair shrunk to 2 um fingers (tests/faults/input_pair_quarter.patch) failed input_noise.
+The three planted faults were caught in the same run. The Metal5 bar from outp to outn (tests/faults/output_short.patch) failed lvs. The input pair shrunk to 1.78 um fingers (tests/faults/input_pair_quarter.patch) failed input_noise at eight of nine points, up to 32.0 nV/rtHz at ss, 85 C. The halved Ahuja capacitors failed phase_margin as given above.
+
+The first cut, sized by hand, signed off at commit 44cad3e with 106.2 dB of gain, 3.64 MHz, 76.6 deg and 10.0 dB at its worst points. The design step trades part of that margin for its targets: it narrows the second stage from 8 um to 2 um, which takes gm2 from 52 uS to 27 uS and the phase margin to 69.7 to 71.7 deg after extraction, and it makes the halved-capacitor fault visible.

@@ -7,7 +7,7 @@ from pathlib import Path
 from . import gmid, loopgain
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCHES = ("ac", "loop", "noise", "supply")
+BENCHES = ("ac", "loop", "cmloop", "noise", "supply")
 
 # figure: (bench figure, how a prediction is judged, bound)
 TOLERANCES = {
@@ -17,6 +17,8 @@ TOLERANCES = {
     "gm_db": ("loop.gm_db", "difference", 3.0),
     "vn_100k": ("noise.vn_100k", "power ratio", 1.6),
     "idd_ua": ("supply.idd_ua", "ratio", 1.1),
+    "cmfb_pm_deg": ("cmloop.pm_deg", "difference", 10.0),
+    "cmfb_gm_db": ("cmloop.gm_db", "difference", 3.0),
 }
 
 
@@ -33,7 +35,7 @@ def _deck(bench, netlist, corner="tt", temp=27):
 
 
 def simulate(netlist, work):
-    """The figures of the ac, loop, noise and supply benches on one schematic netlist at tt, 27 C."""
+    """The figures of the ac, loop, cmloop, noise and supply benches on one schematic netlist at tt, 27 C."""
     found = {}
     for bench in BENCHES:
         folder = Path(work) / bench
@@ -46,11 +48,11 @@ def simulate(netlist, work):
             raise AgreementError(f"bench {bench}: a measure failed, see {folder}/deck.log")
         for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text):
             found[f"{bench}.{name.lower()}"] = float(value)
-        if bench == "loop":
+        if bench in ("loop", "cmloop"):
             try:
-                found["loop.pm_deg"], found["loop.gm_db"] = loopgain.margins(*loopgain.load(folder, "loop"))
+                found[f"{bench}.pm_deg"], found[f"{bench}.gm_db"] = loopgain.margins(*loopgain.load(folder, bench))
             except loopgain.LoopGainError as error:
-                raise AgreementError(f"bench loop: {error}") from None
+                raise AgreementError(f"bench {bench}: {error}") from None
     missing = [figure for figure, _, _ in TOLERANCES.values() if figure not in found]
     if missing:
         raise AgreementError(f"the benches printed no {', '.join(missing)}")

@@ -371,45 +371,47 @@ def solve(targets_path, limits_path, tables_folder, work):
     side = math.floor(math.sqrt(area / count) * 100) / 100
     capacitor.update(count=count, w=side, l=side)
 
-    # cascode from the ratio gmc / gm1 at every point
-    cascode = design["device"]["cascode"]
+    # The second stage sets the first-stage output voltage, which moves the cascode's gm, so the
+    # last three choices are made twice.
+    for _ in range(2):
+        # cascode from the ratio gmc / gm1 at every point
+        cascode = design["device"]["cascode"]
 
-    def strong(finger):
+        def strong(finger):
+            _fingered(cascode, finger, search["cascode_fingers"])
+            return all(v["gmc_gate"] >= targets["cascode_ratio"] * v["gm1"] for v in designer.all_values(design))
+
+        finger = _bisect(*search["cascode_finger"], strong, 0.04)
+        if finger is None:
+            raise DesignError(f"no cascode finger up to {search['cascode_finger'][1]:g} um reaches gmc = {targets['cascode_ratio']:g} x gm1")
         _fingered(cascode, finger, search["cascode_fingers"])
-        return all(v["gmc_gate"] >= targets["cascode_ratio"] * v["gm1"] for v in designer.all_values(design))
 
-    finger = _bisect(*search["cascode_finger"], strong, 0.04)
-    if finger is None:
-        raise DesignError(f"no cascode finger up to {search['cascode_finger'][1]:g} um reaches gmc = {targets['cascode_ratio']:g} x gm1")
-    _fingered(cascode, finger, search["cascode_fingers"])
+        # triode length for the negative-conductance share at the typical point
+        triode = design["device"]["triode"]
+        typical = next((p for p in designer.points if p["process"] == "tt" and p["temp"] == 27), designer.points[0])
 
-    # triode length for the negative-conductance share at the typical point
-    triode = design["device"]["triode"]
-    typical = next(p for p in designer.points if p["process"] == "tt" and p["temp"] == 27) if any(
-        p["process"] == "tt" and p["temp"] == 27 for p in designer.points) else designer.points[0]
+        def small(length):
+            triode["l"] = length
+            v = designer.values(design, typical)
+            return v["gneg"] <= targets["negative_share"] * v["gr"]
 
-    def small(length):
+        length = _bisect(*search["triode_lengths"], small, 1.0)
+        if length is None:
+            raise DesignError(f"no triode length up to {search['triode_lengths'][1]:g} um keeps Gneg under {targets['negative_share']:g} x GR")
         triode["l"] = length
-        v = designer.values(design, typical)
-        return v["gneg"] <= targets["negative_share"] * v["gr"]
 
-    length = _bisect(*search["triode_lengths"], small, 1.0)
-    if length is None:
-        raise DesignError(f"no triode length up to {search['triode_lengths'][1]:g} um keeps Gneg under {targets['negative_share']:g} x GR")
-    triode["l"] = length
-
-    # second stage from the phase and gain margins
-    second = design["device"]["second"]
-    for width in search["second_widths"]:
-        second.update(w=float(width), ng=search["second_fingers"])
-        try:
-            found = [figures(v) for v in designer.all_values(design)]
-        except DesignError:
-            continue
-        if all(f["pm_deg"] >= targets["phase_margin_deg"] and f["gm_db"] >= targets["gain_margin_db"] for f in found):
-            break
-    else:
-        raise DesignError("no second-stage width meets the phase and gain margin targets")
+        # second stage from the phase and gain margins
+        second = design["device"]["second"]
+        for width in search["second_widths"]:
+            second.update(w=float(width), ng=search["second_fingers"])
+            try:
+                found = [figures(v) for v in designer.all_values(design)]
+            except DesignError:
+                continue
+            if all(f["pm_deg"] >= targets["phase_margin_deg"] and f["gm_db"] >= targets["gain_margin_db"] for f in found):
+                break
+        else:
+            raise DesignError("no second-stage width meets the phase and gain margin targets")
 
     return design, predict(designer, design, targets)
 
@@ -431,6 +433,12 @@ def predict(designer, design, targets=None):
             worst = min(sense * f[figure] for f in predicted.values()) * sense
             if sense * worst < sense * targets[key]:
                 misses.append(f"{key}: predicted {worst:.4g} against the target {targets[key]:g}")
+        for name, f in predicted.items():
+            if f["cascode_ratio"] < targets["cascode_ratio"]:
+                misses.append(f"cascode_ratio: {f['cascode_ratio']:.3g} at {name} against {targets['cascode_ratio']:g}")
+            if f["cmfb_constant_us"] > targets["cmfb_constant"] * f["cascode_ratio"] * f["gm1_us"]:
+                misses.append(f"cmfb_constant: K = {f['cmfb_constant_us']:.3g} uS at {name} against "
+                              f"{targets['cmfb_constant']:g} x gmc = {targets['cmfb_constant'] * f['cascode_ratio'] * f['gm1_us']:.3g} uS")
     return {"predicted": predicted, "cc_half": halved, "misses": misses}
 
 
