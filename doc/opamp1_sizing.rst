@@ -162,7 +162,7 @@ Design step
      - 2 x 52.9 um x 52.9 um per side, 8.4 pF
    * - cascode width (8 fingers)
      - gm of the cascode at least 2.2 x gm1 at every point, without its body transconductance
-     - 77.44 um, L = 0.6 um
+     - 79.04 um, L = 0.6 um
    * - triode length
      - Gneg at most half of GR at tt, 27 C
      - 79 um
@@ -196,7 +196,7 @@ The agreement test (tests/test_agreement.py) renders the netlist of build/opamp1
      - 2 times
    * - pm_deg
      - 68.2
-     - 71.0
+     - 70.9
      - 10 deg
    * - gm_db
      - 10.3
@@ -212,21 +212,21 @@ The agreement test (tests/test_agreement.py) renders the netlist of build/opamp1
      - 1.1 times
    * - cmfb_pm_deg
      - 69.8
-     - 68.7
+     - 70.0
      - 10 deg
    * - cmfb_gm_db
      - 24.7
-     - 11.7
+     - 11.5
      - 3 dB, a listed miss
 
 The same test halves gm1 in a copy of the prediction inputs. That copy predicts 28.2 nV/rtHz (a power ratio of 2.8), 2.2 MHz and 16.3 dB of gain margin, and so fails three tolerances, as it must. The common-mode gain margin is the one prediction that misses. The model follows the common-mode loop to 1 MHz within 1 dB and 1 deg, but above it the simulated loop loses phase faster than the error-amplifier and sense poles explain, so the model reads 13 dB too much margin. It stands in signoff/pending under adc:sizer:prediction_agreement until the missing pole is found.
 
-The step also predicts the phase margin with the Ahuja capacitors halved: 47 to 53 deg over the nine points. The planted fault tests/faults/ahuja_cap_halved.patch removes one of the two cmim units per side, and the sign-off read 52.3 to 57.7 deg after extraction, so phase_margin failed at all nine points and the fault was caught.
+The step also predicts the phase margin with the Ahuja capacitors halved: 46.9 to 53.1 deg over the nine points. The planted fault tests/faults/ahuja_cap_halved.patch removes one of the two cmim units per side, and the sign-off read 52.2 to 57.6 deg after extraction, so phase_margin failed at all nine points and the fault was caught.
 
 After extraction
 ----------------
 
-The layout of the tool-sized design (27,015 um^2) is clean in the kit's DRC and matches the schematic in LVS. signoff extracts it with wiring capacitance and runs every bench on that netlist. The table gives the design step's prediction beside the extracted figure at each point, from ``signoff run signoff/opamp1.toml`` at commit 25be626 (SIGNOFF PASS, 120 s on 2 cores).
+The layout of the tool-sized design (27,038 um^2) is clean in the kit's DRC and matches the schematic in LVS. signoff extracts it with wiring capacitance and runs every bench on that netlist. The table gives the design step's prediction beside the extracted figure at each point, from ``signoff run signoff/opamp1.toml`` at commit 6c4b6d0 (SIGNOFF PASS, 117 s on 2 cores).
 
 .. list-table:: predicted / after extraction
    :header-rows: 1
@@ -243,29 +243,29 @@ The layout of the tool-sized design (27,015 um^2) is clean in the kit's DRC and 
    * - tt, 0 C
      - 106.4 / 104.7
      - 4.80 / 4.79
-     - 68.2 / 70.9
+     - 68.1 / 70.8
      - 10.3 / 10.4
      - 15.9 / 15.8
      - 69.5 / 68.6
-     - 24.3 / 12.6
+     - 24.2 / 12.5
      - 73.0 / 73.4
    * - tt, 27 C
      - 105.1 / 103.8
      - 4.56 / 4.55
-     - 68.2 / 70.9
+     - 68.2 / 70.8
      - 10.3 / 10.4
      - 17.0 / 16.9
      - 69.8 / 68.8
-     - 24.7 / 12.6
+     - 24.7 / 12.5
      - 73.0 / 73.4
    * - tt, 85 C
-     - 102.9 / 102.1
+     - 102.9 / 102.2
      - 4.06 / 4.06
      - 68.5 / 70.9
      - 10.2 / 10.3
      - 19.6 / 19.4
      - 70.4 / 69.2
-     - 25.7 / 12.7
+     - 25.6 / 12.6
      - 73.0 / 73.4
    * - ss, 0 C
      - 107.3 / 105.7
@@ -274,16 +274,16 @@ The layout of the tool-sized design (27,015 um^2) is clean in the kit's DRC and 
      - 10.5 / 10.7
      - 16.2 / 16.1
      - 71.6 / 70.7
-     - 25.1 / 13.1
+     - 25.0 / 13.0
      - 73.0 / 73.3
    * - ss, 27 C
      - 106.0 / 104.8
      - 4.07 / 4.05
-     - 69.4 / 71.7
+     - 69.3 / 71.6
      - 10.4 / 10.6
      - 17.4 / 17.2
      - 71.8 / 70.8
-     - 25.5 / 13.1
+     - 25.5 / 13.0
      - 73.0 / 73.3
    * - ss, 85 C
      - 103.8 / 103.2
@@ -292,36 +292,35 @@ The layout of the tool-sized design (27,015 um^2) is clean in the kit's DRC and 
      - 10.4 / 10.6
      - 20.0 / 19.8
      - 72.4 / 70.9
-     - 26.5 / 13.0
+     - 26.5 / 12.9
      - 73.0 / 73.3
    * - ff, 0 C
      - 105.4 / 103.3
      - 5.45 / 5.44
-     - 66.5 / 69.7
+     - 66.4 / 69.6
      - 10.1 / 10.2
      - 15.6 / 15.5
-     - 67.0 / 66.0
-     - 23.4 / 12.0
+     - 67.0 / 65.9
+     - 23.4 / 11.9
      - 73.0 / 73.6
    * - ff, 27 C
      - 104.2 / 102.4
      - 5.17 / 5.17
-     - 66.6 / 69.7
+     - 66.5 / 69.6
      - 10.1 / 10.1
      - 16.7 / 16.6
-     - 67.3 / 66.2
-     - 23.8 / 12.0
+     - 67.3 / 66.1
+     - 23.8 / 11.9
      - 73.0 / 73.6
    * - ff, 85 C
      - 101.9 / 100.7
      - 4.62 / 4.61
-     - 66.9 / 69.8
+     - 66.8 / 69.7
      - 10.0 / 10.0
      - 19.2 / 19.0
      - 67.9 / 66.7
-     - 24.8 / 12.2
+     - 24.7 / 12.0
      - 73.0 / 73.6
-
    * - limit
      - 90 or more
      - 3 or more
@@ -336,4 +335,4 @@ The power-up rows held at every point after extraction: the differential output 
 
 The three planted faults were caught in the same run. The Metal5 bar from outp to outn (tests/faults/output_short.patch) failed lvs. The input pair shrunk to 1.78 um fingers (tests/faults/input_pair_quarter.patch) failed input_noise at eight of nine points, up to 32.0 nV/rtHz at ss, 85 C. The halved Ahuja capacitors failed phase_margin as given above.
 
-The first cut, sized by hand, signed off at commit 44cad3e with 106.2 dB of gain, 3.64 MHz, 76.6 deg and 10.0 dB at its worst points. The design step trades part of that margin for its targets: it narrows the second stage from 8 um to 2 um, which takes gm2 from 52 uS to 27 uS and the phase margin to 69.7 to 71.7 deg after extraction, and it makes the halved-capacitor fault visible.
+The first cut, sized by hand, signed off at commit 44cad3e with 106.2 dB of gain, 3.64 MHz, 76.6 deg and 10.0 dB at its worst points. The design step trades part of that margin for its targets: it narrows the second stage from 8 um to 2 um, which takes gm2 from 52 uS to 27 uS and the phase margin to 69.6 to 71.7 deg after extraction, and it makes the halved-capacitor fault visible.
