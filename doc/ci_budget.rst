@@ -1,7 +1,7 @@
 CI time budget
 ==============
 
-CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cores. Each stage below was timed with ``taskset -c 0,1`` on this machine. The whole ``.ci/run`` took 246 s on a clean clone of commit 44cad3e with an empty HOME (``taskset -c 0,1 bash .ci/run``).
+CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cores. Each stage below was timed with ``taskset -c 0,1`` on this machine. The whole ``.ci/run`` took 339 s on a clean clone of commit 2a8c97c with an empty HOME (``taskset -c 0,1 bash .ci/run``).
 
 .. list-table::
    :header-rows: 1
@@ -14,22 +14,22 @@ CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cor
      - 5 min
      - 1 s
      - ``.ci/run`` pip step, commit 44cad3e
-   * - gm/ID tables (18 sweeps with their noise points)
+   * - gm/ID tables (18 sweeps with their noise points) and the design step
      - 5 min
-     - 152 s
-     - ``make gmid``, commit 44cad3e
+     - 152 s and 29 s
+     - ``make gmid``, commit 44cad3e, and ``make design``, commit 2a8c97c
    * - own tests and RTL
      - 5 min
-     - 2.3 s
-     - ``python3 -m pytest -q``, commit 44cad3e (75 tests, no RTL yet)
+     - 5.0 s
+     - ``python3 -m pytest -q``, commit 2a8c97c (104 tests and one listed miss, no RTL yet)
    * - layout and views
      - 2 min
      - 1.2 s
      - ``make views``, commit 44cad3e
    * - signoff opamp1 with faults
      - 25 min
-     - 100 s
-     - ``signoff run signoff/opamp1.toml``, commit 44cad3e (spec 72 to 84 s, faults 14 to 16 s)
+     - 117 s
+     - ``signoff run signoff/opamp1.toml``, commit 6c4b6d0 (spec 73 s, three faults 41 s)
    * - mixed-signal runs
      - 10 min
      - none yet

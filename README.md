@@ -2,7 +2,7 @@
 
 This repository holds the loop-filter opamps of a third-order incremental delta-sigma ADC built on the IHP SG13G2 process at 3.3 V, with thick-oxide devices only (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cap_cmim capacitors. The converter follows "A Low-Power 22-bit Incremental ADC" (Sections II to IV and Appendix A). The first-integrator opamp, opamp1, is the block being signed off now.
 
-opsizer is the Python package that turns the sizes file of an opamp into its views: the schematic netlist (from a jinja2 template), the layout (klayout.db with the kit's SG13_dev PCells) and its LEF abstract, and it checks the guard ring of the input pair.
+opsizer is the Python package that sizes the opamp and turns its sizes file into views. Its steps are separate commands, each writing one file that the next reads: gm/ID tables of both devices from ngspice sweeps (`opsizer gmid`), sizes solved from the targets of designs/opamp1.toml with predicted figures (`opsizer design`), the schematic netlist from a jinja2 template (`opsizer netlist`), and the layout with its LEF abstract from klayout.db and the kit's SG13_dev PCells (`opsizer layout`). It also checks the guard ring of the input pair (`opsizer guardring`).
 
 ## Commands
 
@@ -10,22 +10,25 @@ opsizer is the Python package that turns the sizes file of an opamp into its vie
 |---|---|
 | `make` | builds every view of opamp1 into build/ and runs `signoff run signoff/opamp1.toml` |
 | `make test` | the unit tests (pytest) and the same sign-off |
+| `make design` | the gm/ID tables (build/gmid) and the design step (build/opamp1/design.toml) |
+| `make promote-design` | hand target: makes the design step's result the committed sizes, designs/opamp1.sizes.toml |
 | `make promote` | hand target: copies the built netlist and LEF over cells/opamp1.spice and lef/opamp1.lef |
 
 `signoff` is the sign-off command installed on the machine. It judges DRC, LVS, extraction, the LEF, every specification row of signoff/opamp1.limits.toml after extraction at every corner, the committed views and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which holds every figure not yet met and every part not yet built.
 
 ## Tools
 
-The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `klayout` Python module), Magic and netgen (used by signoff), Python 3.11 with numpy, jinja2 and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The machine's default kit is sky130A, so the Makefile exports PDK=ihp-sg13g2 and every own ngspice run sets it too. `.ci/run` installs what is missing and runs `make test` on a clean clone.
+The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `klayout` Python module), Magic and netgen (used by signoff), patch, Python 3.11 with numpy, jinja2 and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The machine's default kit is sky130A, so the Makefile exports PDK=ihp-sg13g2 and every own ngspice run sets it too. `.ci/run` installs what is missing and runs `make test` on a clean clone.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| designs/opamp1.sizes.toml | every device size, branch current, Cc and resistor of opamp1, read by both the netlist and the layout |
+| designs/opamp1.toml | the design targets (the locked limits with margins) and the choices the design step keeps fixed |
+| designs/opamp1.sizes.toml | every device size, branch current, Cc and resistor of opamp1 with the predicted figures, read by both the netlist and the layout |
 | opsizer/ | the sizing tool (netlist template, layout generator, guard-ring check, loop-gain arithmetic) |
 | benches/ | ngspice testbenches that signoff runs on the extracted netlist |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | cells/, lef/ | committed views, copies of the built ones made by `make promote` |
 | doc/ | sizing notes, the design-review table and the CI time budget |
-| tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ |
+| tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ (the sizes faults are written by tests/faults/make_patches.py) |
