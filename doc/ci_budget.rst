@@ -16,8 +16,8 @@ CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cor
      - ``.ci/run`` pip step, commit 44cad3e
    * - gm/ID tables (18 sweeps with their noise points) and the design step
      - 5 min
-     - 152 s and 29 s
-     - ``make gmid``, commit 44cad3e, and ``make design``, commit 2a8c97c
+     - 195 s and 29 s
+     - ``make gmid`` and ``make design``, commit 2a8c97c
    * - own tests and RTL
      - 5 min
      - 5.0 s
