@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIZES := designs/opamp1.sizes.toml
 export PDK := ihp-sg13g2
 
-.PHONY: all views gmid design netlist layout signoff test unit promote promote-design clean
+.PHONY: all views gmid design netlist layout rtl signoff test unit promote promote-design clean
 
 all: views signoff
 
@@ -28,6 +28,9 @@ layout: build/gds/opamp1.gds
 
 build/gds/opamp1.gds: $(SIZES) $(wildcard opsizer/*.py) opsizer/templates/opamp1.spice.j2
 	$(PYTHON) -m opsizer layout $(SIZES) $@ build/lef/opamp1.lef
+
+rtl:
+	$(PYTHON) -m pytest -q tests/test_rtl_control.py tests/test_rtl_filter.py
 
 signoff: views
 	signoff run signoff/opamp1.toml

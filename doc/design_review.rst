@@ -68,7 +68,7 @@ Smaller points from the same review: the transistor-level offset check samples a
 Second review
 -------------
 
-A second reading of the plan and the specification found two cases in the switched-capacitor control. Neither part is built yet, so each case is kept as a rule for that part and as a row of signoff/pending.
+A second reading of the plan and the specification found two cases in the switched-capacitor control. The first concerns the transistor-level integrator run, which is not built yet, so it is kept as a rule for that run and as a row of signoff/pending. The second is met by the control logic.
 
 .. list-table::
    :header-rows: 1
@@ -85,4 +85,4 @@ A second reading of the plan and the specification found two cases in the switch
    * - 2.2
      - A hold counter that changes INV on the edge that ends phase B lets invswap exchange Ad and Bd while the input capacitor is still connected, which integrates up to 2 x C x Vin of wrong charge at each of the 23 INV changes of a conversion (S3, L0 = 64, N = 2048). Each module passes its own test.
      - INV changes only while A, B, Ad and Bd are all low. A joint RTL bench of fractal, phases and invswap asserts this at every INV change.
-     - not built yet (adc:rtl:invswap:inv_timing)
+     - fixed: phases gives a step strobe inside the all-low gap and fractal moves only on it. rtl/tb/control_tb.v asserts the gap at every INV change over two conversions (S3, L0 = 64, N = 2048), and fails with either planted fault (tests/faults/inv_clock_rising.patch, tests/faults/inv_on_b_fall.patch).

@@ -72,6 +72,7 @@ class Operating:
     cgg: float
     cdd: float
     cgd: float
+    cgs: float
     gmid: float
 
 
@@ -98,8 +99,9 @@ def bias(table, width, length, current, vds, vsb, diode=False):
     gate = values["cgg"] + values["cgsol"] + values["cgdol"]
     drain = values["cjd"] + values["cgdol"] + max(values["cdd"], 0.0)
     miller = values["cgdol"] + abs(values["cgd"])
+    source = values["cgsol"] + abs(values["cgs"])
     return Operating(vgs, values["gm"] * width, values["gds"] * width, values["gmb"] * width, gate * width,
-                     drain * width, miller * width, values["gm"] / values["ids"])
+                     drain * width, miller * width, source * width, values["gm"] / values["ids"])
 
 
 def passives(point, design, work):
@@ -165,6 +167,10 @@ def operating_points(design, nodes, load, point):
     for _ in range(6):
         ops["error_pair"] = bias(nmos, *size("error_pair"), half, vdd - ops["error_load"].vgs - etail, etail)
         etail = vcm - ops["error_pair"].vgs
+    currents_bias = currents["bias_branch"]
+    ops["vcp_diode"] = bias(pmos, *size("vcp_diode"), currents_bias, 0.0, 0.0, diode=True)
+    ops["vcn_lower"] = bias(nmos, *size("vcn_diode"), currents_bias, 0.0, 0.0, diode=True)
+    ops["vcn_upper"] = bias(nmos, *size("vcn_diode"), currents_bias, 0.0, ops["vcn_lower"].vgs, diode=True)
     nodes_found = {"tail": tail, "first": first, "negative_source": common, "error_tail": etail,
                    "cmfb": vdd - ops["error_load"].vgs}
     return ops, nodes_found
@@ -195,7 +201,7 @@ def small_signal(design, load, ops, point, resistance, carea, segment_capacitanc
         "gm1": ops["input"].gm, "gmc": ops["cascode"].gm + ops["cascode"].gmb, "gmc_gate": ops["cascode"].gm,
         "gdsc": ops["cascode"].gds,
         "gm2": ops["second"].gm,
-        "gx": ops["input"].gds + ops["sink"].gds, "gx_common": ops["sink"].gds,
+        "gx": ops["input"].gds + ops["sink"].gds, "gx_common": ops["input"].gds + ops["sink"].gds,
         "g1": pmos_side,
         "go": gr + ops["second"].gds + ops["output_sink"].gds + ops["negative_pair"].gds - gneg,
         "go_common": ops["second"].gds + ops["output_sink"].gds + ops["negative_pair"].gds,
@@ -207,6 +213,14 @@ def small_signal(design, load, ops, point, resistance, carea, segment_capacitanc
         "cc": capacitor["count"] * capacitor["w"] * capacitor["l"] * carea,
         "gneg": gneg, "gr": gr,
         "gm_error": ops["error_pair"].gm, "gm_error_load": ops["error_load"].gm,
+        "cascode_gs": ops["cascode"].cgs, "cascode_gd": ops["cascode"].cgd, "cascode_gate": ops["cascode"].cgg,
+        "cx_ground": ops["input"].cdd + ops["sink"].cdd, "pcascode_gate": pc.cgg,
+        "pcascode_gm": pc.gm, "pcascode_gmb": pc.gmb, "pcascode_gds": pc.gds,
+        "pcascode_gs": pc.cgs, "pcascode_gd": pc.cgd,
+        "load_gds": ops["load"].gds + ops["cmfb"].gds, "load_drain": ops["load"].cdd + ops["cmfb"].cdd,
+        "vcp_conductance": ops["vcp_diode"].gm, "vcp_capacitance": ops["vcp_diode"].cgg,
+        "vcn_conductance": 1 / (1 / ops["vcn_upper"].gm + 1 / ops["vcn_lower"].gm),
+        "vcn_capacitance": ops["vcn_upper"].cgg,
         "gm_cmfb": ops["cmfb"].gm,
         "c_cmfb": ops["error_load"].cgg + ops["error_load"].cdd + ops["error_pair"].cdd + 2 * ops["cmfb"].cgg,
         "r_sense": segment_count * resistance,
@@ -247,10 +261,70 @@ def differential_gain(values, frequencies=FREQUENCIES):
     return _network(values, frequencies, values["gx"], values["go"], (0, -values["gm1"]))[:, 2]
 
 
+def _common_network(values, frequencies):
+    """Output of the common-mode half circuit for a unit current into the pMOS load node.
+
+    The cascode gates (vcn, vcp) come from one diode stack each for both sides, so in common mode
+    they are not AC grounds: each half sees twice the bias impedance, and the cascodes' Cgs and Cgd
+    move the gates. Nodes: cascode source, first-stage output, output, pMOS load node, vcn, vcp.
+    """
+    s = 2j * math.pi * np.asarray(frequencies)
+    v = values
+    gmc, gmb_c, gdsc = v["gmc_gate"], v["gmc"] - v["gmc_gate"], v["gdsc"]
+    gmp, gmbp, gdsp = v["pcascode_gm"], v["pcascode_gmb"], v["pcascode_gds"]
+    cgs_c, cgd_c, cgs_p, cgd_p = v["cascode_gs"], v["cascode_gd"], v["pcascode_gs"], v["pcascode_gd"]
+    x, first, out, load, vcn, vcp = range(6)
+    matrix = np.zeros((len(s), 6, 6), complex)
+
+    def conductance(a, b, value):
+        matrix[:, a, a] += value
+        if b is not None:
+            matrix[:, b, b] += value
+            matrix[:, a, b] -= value
+            matrix[:, b, a] -= value
+
+    def transconductance(into, away, plus, minus, value):
+        # current value * (v(plus) - v(minus)) leaving node `away` and entering node `into`
+        for node, sign in ((away, 1), (into, -1)):
+            if node is None:
+                continue
+            if plus is not None:
+                matrix[:, node, plus] += sign * value
+            if minus is not None:
+                matrix[:, node, minus] -= sign * value
+
+    # nMOS cascode: drain first, gate vcn, source x
+    transconductance(x, first, vcn, x, gmc)
+    transconductance(x, first, None, x, gmb_c)
+    conductance(first, x, gdsc)
+    conductance(vcn, x, s * cgs_c)
+    conductance(vcn, first, s * cgd_c)
+    # pMOS cascode: source load, gate vcp, drain first
+    transconductance(first, load, load, vcp, gmp)
+    transconductance(first, load, load, None, gmbp)
+    conductance(load, first, gdsp)
+    conductance(vcp, load, s * cgs_p)
+    conductance(vcp, first, s * cgd_p)
+    # second stage and the Ahuja capacitor
+    transconductance(None, out, first, None, v["gm2"])
+    conductance(first, out, s * v["cgd2"])
+    conductance(out, x, s * v["cc"])
+    # node loads
+    conductance(x, None, v["gx_common"] + s * v["cx_ground"])
+    conductance(first, None, s * (v["c1"] - cgd_c - cgd_p))
+    conductance(out, None, v["go_common"] + s * v["co"])
+    conductance(load, None, v["load_gds"] + s * v["load_drain"])
+    conductance(vcn, None, v["vcn_conductance"] / 2 + s * (v["vcn_capacitance"] / 2 + v["cascode_gate"] - cgs_c - cgd_c))
+    conductance(vcp, None, v["vcp_conductance"] / 2 + s * (v["vcp_capacitance"] / 2 + v["pcascode_gate"] - cgs_p - cgd_p))
+    source = np.zeros((len(s), 6, 1), complex)
+    source[:, load, 0] = 1.0
+    return np.linalg.solve(matrix, source)[:, out, 0]
+
+
 def common_mode_loop(values, frequencies=FREQUENCIES):
     """Loop gain of the common-mode feedback, broken between cmfb_out and cmfb_in."""
     s = 2j * math.pi * np.asarray(frequencies)
-    transfer = _network(values, frequencies, values["gx_common"], values["go_common"], (1, 1.0))[:, 2]
+    transfer = _common_network(values, frequencies)
     error = (values["gm_error"] / 2) / (values["gm_error_load"] + s * values["c_cmfb"])
     sense = 1 / (1 + s * values["r_sense"] * values["c_sense"])
     return -transfer * values["gm_cmfb"] * error * sense

@@ -14,10 +14,7 @@ TABLES = ROOT / "build" / "gmid"
 
 # Figures whose prediction misses its tolerance today. Each stays listed in signoff/pending
 # under adc:sizer:prediction_agreement with the figures seen.
-MISSES = {
-    "cmfb_gm_db": "the common-mode model predicts 24.7 dB where ngspice reads 11.5 dB; above 1 MHz the simulated "
-                  "loop has more phase lag than the model's error-amplifier and sense poles give",
-}
+MISSES = {}
 
 
 @pytest.fixture(scope="module")

@@ -1,0 +1,22 @@
+// Offset inversion at the opamp terminals, with Ad and Bd exchanged while INV is high.
+
+module invswap (
+    input  wire inv,
+    input  wire ad,
+    input  wire bd,
+    output wire swap,
+    output wire swap_n,
+    output wire switch_ad,
+    output wire switch_bd
+);
+
+  // terminal switches
+  assign swap   = inv;
+  assign swap_n = ~inv;
+
+  // The exchange is a plain mux. It stays glitch-free only because INV moves while
+  // Ad and Bd are both low, which phases and fractal guarantee together.
+  assign switch_ad = inv ? bd : ad;
+  assign switch_bd = inv ? ad : bd;
+
+endmodule

@@ -12,13 +12,14 @@ opsizer is the Python package that sizes the opamp and turns its sizes file into
 | `make test` | the unit tests (pytest) and the same sign-off |
 | `make design` | the gm/ID tables (build/gmid) and the design step (build/opamp1/design.toml) |
 | `make promote-design` | hand target: makes the design step's result the committed sizes, designs/opamp1.sizes.toml |
+| `make rtl` | the Icarus testbenches of the control logic and the filter (also part of `make test`) |
 | `make promote` | hand target: copies the built netlist and LEF over cells/opamp1.spice and lef/opamp1.lef |
 
 `signoff` is the sign-off command installed on the machine. It judges DRC, LVS, extraction, the LEF, every specification row of signoff/opamp1.limits.toml after extraction at every corner, the committed views and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which holds every figure not yet met and every part not yet built.
 
 ## Tools
 
-The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `klayout` Python module), Magic and netgen (used by signoff), patch, Python 3.11 with numpy, jinja2 and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The machine's default kit is sky130A, so the Makefile exports PDK=ihp-sg13g2 and every own ngspice run sets it too. `.ci/run` installs what is missing and runs `make test` on a clean clone.
+The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `klayout` Python module), Magic and netgen (used by signoff), Icarus Verilog 13 and Yosys (for the control logic), patch, Python 3.11 with numpy, jinja2 and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The machine's default kit is sky130A, so the Makefile exports PDK=ihp-sg13g2 and every own ngspice run sets it too. `.ci/run` installs what is missing and runs `make test` on a clean clone.
 
 ## Layout of the repository
 
@@ -28,6 +29,7 @@ The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `
 | designs/opamp1.sizes.toml | every device size, branch current, Cc and resistor of opamp1 with the predicted figures, read by both the netlist and the layout |
 | opsizer/ | the sizing tool (netlist template, layout generator, guard-ring check, loop-gain arithmetic) |
 | benches/ | ngspice testbenches that signoff runs on the extracted netlist |
+| rtl/ | the control logic (fractal, phases, rotate3, invswap) and the triple sum and sinc4 filter, with Icarus testbenches in rtl/tb/ |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | cells/, lef/ | committed views, copies of the built ones made by `make promote` |
 | doc/ | sizing notes, the design-review table and the CI time budget |
