@@ -173,7 +173,7 @@ Design step
 Each device is looked up in the gm/ID tables at its branch current, with VDS and VSB from assumed node voltages (cascode source 1.38 V, pMOS load drain 2.85 V) and from the gate voltages found on the way. The capacitances are PSP's intrinsic values plus the gate overlaps and the drain junction, which the tables carry as well. The sense resistance and the cmim capacitance per um^2 come from a small ngspice run at each point. The predictions then come from four pieces:
 
 * a three-node model of the differential half circuit (cascode source, first-stage output, output) with gm1, gm + gmb of the cascode, gm2, Cc, the Miller capacitance of the second stage and every conductance and capacitance on the three nodes; its response is the loop gain in unity feedback, read by opsizer.loopgain for the margins over every crossing;
-* the same network driven at the first-stage output for the common-mode loop, with the error amplifier's diode pole, the mirror into the CMFB loads and the RC of the sense string;
+* a six-node common-mode network with the shared cascode gates (see below), driven by the CMFB current into the pMOS load node, with the error amplifier's diode pole, the mirror into the CMFB loads and the RC of the sense string;
 * input noise as the sum of 4kT gamma gm and gm^2 times the flicker density of the pair, the sinks and both pMOS loads, referred through gm1, with gamma and the flicker density from the .noise points of the tables;
 * the supply current as the sum of the branch currents.
 
@@ -211,15 +211,17 @@ The agreement test (tests/test_agreement.py) renders the netlist of build/opamp1
      - 73.4
      - 1.1 times
    * - cmfb_pm_deg
-     - 69.8
+     - 67.7
      - 70.0
      - 10 deg
    * - cmfb_gm_db
-     - 24.7
+     - 9.2
      - 11.5
-     - 3 dB, a listed miss
+     - 3 dB
 
-The same test halves gm1 in a copy of the prediction inputs. That copy predicts 28.2 nV/rtHz (a power ratio of 2.8), 2.2 MHz and 16.3 dB of gain margin, and so fails three tolerances, as it must. The common-mode gain margin is the one prediction that misses. The model follows the common-mode loop to 1 MHz within 1 dB and 1 deg, but above it the simulated loop loses phase faster than the error-amplifier and sense poles explain, so the model reads 13 dB too much margin. It stands in signoff/pending under adc:sizer:prediction_agreement until the missing pole is found.
+The same test halves gm1 in a copy of the prediction inputs. That copy predicts 28.2 nV/rtHz (a power ratio of 2.8), 2.2 MHz and 16.3 dB of gain margin, and so fails three tolerances, as it must.
+
+The common-mode model needed one more piece than the differential one. Both sides share the gates of the nMOS and pMOS cascodes (vcn and vcp), which come from one diode stack each. In differential mode these gates stay still, but in common mode both cascodes pull them through Cgs and Cgd, and the bias impedance seen by each half is twice that of its diode. A first model with ideal cascode gates predicted 24.7 dB of common-mode gain margin where ngspice read 11.5 dB. With 100 pF from vcp to vdd and from vcn to ground added to a copy of the schematic, ngspice read 24.5 dB, which located the difference. The common-mode model is therefore a six-node network (cascode source, first-stage output, output, pMOS load node, vcn and vcp) driven by the CMFB current into the pMOS load node, and it now reads 9.2 dB against 11.5 dB.
 
 The step also predicts the phase margin with the Ahuja capacitors halved: 46.9 to 53.1 deg over the nine points. The planted fault tests/faults/ahuja_cap_halved.patch removes one of the two cmim units per side, and the sign-off read 52.2 to 57.6 deg after extraction, so phase_margin failed at all nine points and the fault was caught.
 
