@@ -8,7 +8,7 @@ Xdut inp inn outp outn vcm ibias cmfb cmfb vdd 0 opamp1
 Clp outp 0 5p
 Cln outn 0 5p
 .nodeset v(outp)={vcm} v(outn)={vcm} v(cmfb)=2.2
-.nodeset v(xdut.o1p)=2.45 v(xdut.o1n)=2.45 v(xdut.xp)=1.38 v(xdut.xn)=1.38 v(xdut.tail)=0.81
+.nodeset v(xdut.o1p)=2.2 v(xdut.o1n)=2.2 v(xdut.xp)=1.37 v(xdut.xn)=1.37 v(xdut.tail)=0.81
 
 * loop probe, outp to inn and outn to inp
 Vxp xp outp 0

@@ -228,7 +228,7 @@ The step also predicts the phase margin with the Ahuja capacitors halved: 46.9 t
 After extraction
 ----------------
 
-The layout of the tool-sized design (27,038 um^2) is clean in the kit's DRC and matches the schematic in LVS. signoff extracts it with wiring capacitance and runs every bench on that netlist. The table gives the design step's prediction beside the extracted figure at each point, from ``signoff run signoff/opamp1.toml`` at commit 6c4b6d0 (SIGNOFF PASS, 117 s on 2 cores).
+The layout of the tool-sized design (27,038 um^2) is clean in the kit's DRC and matches the schematic in LVS. signoff extracts it with wiring capacitance and runs every bench on that netlist. The table gives the design step's prediction beside the extracted figure at each point, from ``signoff run signoff/opamp1.toml`` at commit 0c56a7b (SIGNOFF PASS, 117 s on 2 cores).
 
 .. list-table:: predicted / after extraction
    :header-rows: 1
@@ -248,8 +248,8 @@ The layout of the tool-sized design (27,038 um^2) is clean in the kit's DRC and 
      - 68.1 / 70.8
      - 10.3 / 10.4
      - 15.9 / 15.8
-     - 69.5 / 68.6
-     - 24.2 / 12.5
+     - 67.4 / 68.6
+     - 9.1 / 12.5
      - 73.0 / 73.4
    * - tt, 27 C
      - 105.1 / 103.8
@@ -257,8 +257,8 @@ The layout of the tool-sized design (27,038 um^2) is clean in the kit's DRC and 
      - 68.2 / 70.8
      - 10.3 / 10.4
      - 17.0 / 16.9
-     - 69.8 / 68.8
-     - 24.7 / 12.5
+     - 67.7 / 68.8
+     - 9.2 / 12.5
      - 73.0 / 73.4
    * - tt, 85 C
      - 102.9 / 102.2
@@ -266,8 +266,8 @@ The layout of the tool-sized design (27,038 um^2) is clean in the kit's DRC and 
      - 68.5 / 70.9
      - 10.2 / 10.3
      - 19.6 / 19.4
-     - 70.4 / 69.2
-     - 25.6 / 12.6
+     - 68.5 / 69.2
+     - 9.4 / 12.6
      - 73.0 / 73.4
    * - ss, 0 C
      - 107.3 / 105.7
@@ -275,8 +275,8 @@ The layout of the tool-sized design (27,038 um^2) is clean in the kit's DRC and 
      - 69.3 / 71.7
      - 10.5 / 10.7
      - 16.2 / 16.1
-     - 71.6 / 70.7
-     - 25.0 / 13.0
+     - 69.9 / 70.7
+     - 9.6 / 13.0
      - 73.0 / 73.3
    * - ss, 27 C
      - 106.0 / 104.8
@@ -284,8 +284,8 @@ The layout of the tool-sized design (27,038 um^2) is clean in the kit's DRC and 
      - 69.3 / 71.6
      - 10.4 / 10.6
      - 17.4 / 17.2
-     - 71.8 / 70.8
-     - 25.5 / 13.0
+     - 70.2 / 70.8
+     - 9.8 / 13.0
      - 73.0 / 73.3
    * - ss, 85 C
      - 103.8 / 103.2
@@ -293,8 +293,8 @@ The layout of the tool-sized design (27,038 um^2) is clean in the kit's DRC and 
      - 69.7 / 71.7
      - 10.4 / 10.6
      - 20.0 / 19.8
-     - 72.4 / 70.9
-     - 26.5 / 12.9
+     - 70.9 / 70.9
+     - 10.0 / 12.9
      - 73.0 / 73.3
    * - ff, 0 C
      - 105.4 / 103.3
@@ -302,8 +302,8 @@ The layout of the tool-sized design (27,038 um^2) is clean in the kit's DRC and 
      - 66.4 / 69.6
      - 10.1 / 10.2
      - 15.6 / 15.5
-     - 67.0 / 65.9
-     - 23.4 / 11.9
+     - 64.4 / 65.9
+     - 8.4 / 11.9
      - 73.0 / 73.6
    * - ff, 27 C
      - 104.2 / 102.4
@@ -311,8 +311,8 @@ The layout of the tool-sized design (27,038 um^2) is clean in the kit's DRC and 
      - 66.5 / 69.6
      - 10.1 / 10.1
      - 16.7 / 16.6
-     - 67.3 / 66.1
-     - 23.8 / 11.9
+     - 64.7 / 66.1
+     - 8.5 / 11.9
      - 73.0 / 73.6
    * - ff, 85 C
      - 101.9 / 100.7
@@ -320,8 +320,8 @@ The layout of the tool-sized design (27,038 um^2) is clean in the kit's DRC and 
      - 66.8 / 69.7
      - 10.0 / 10.0
      - 19.2 / 19.0
-     - 67.9 / 66.7
-     - 24.7 / 12.0
+     - 65.4 / 66.7
+     - 8.8 / 12.0
      - 73.0 / 73.6
    * - limit
      - 90 or more
