@@ -33,11 +33,11 @@ def tool(name):
 
 
 def summary(output):
-    lines = [line.strip() for line in output.splitlines() if line.strip()]
-    found = SUMMARY.match(lines[-1]) if lines else None
-    if found is None:
-        pytest.fail(f"no 'N passed, N failed' line at the end of the testbench output:\n{output[-2000:]}")
-    return int(found.group(1)), int(found.group(2))
+    found = [SUMMARY.match(line.strip()) for line in output.splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        pytest.fail(f"no single 'N passed, N failed' line in the testbench output:\n{output[-2000:]}")
+    return int(found[0].group(1)), int(found[0].group(2))
 
 
 def run_bench(folder, top, sources, parameters=None):
@@ -45,12 +45,13 @@ def run_bench(folder, top, sources, parameters=None):
     vvp = tool("vvp")
     image = folder / f"{top}.vvp"
     command = [iverilog, "-g2012", "-s", top, "-o", str(image)]
+    command += [f"-I{folder}" for folder in dict.fromkeys(Path(source).parent for source in sources)]
     command += [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
     command += [str(source) for source in sources]
     built = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
     assert built.returncode == 0, built.stdout + built.stderr
 
-    # -N turns the testbench's $stop on a failed check into exit code 1
+    # a failed check ends the testbench with $fatal, so vvp exits with 1
     try:
         done = subprocess.run([vvp, "-N", str(image)], cwd=folder, capture_output=True, text=True,
                               timeout=TIMEOUT, stdin=subprocess.DEVNULL)
@@ -279,6 +280,7 @@ def test_generator_s2_fault_leaves_residue_at_third_integrator(tmp_path):
     (tmp_path / "rtl" / "tb").mkdir(parents=True)
     shutil.copy(RTL / "fractal.v", tmp_path / "rtl" / "fractal.v")
     shutil.copy(BENCHES / "appendix_a_tb.v", tmp_path / "rtl" / "tb" / "appendix_a_tb.v")
+    shutil.copy(BENCHES / "check.vh", tmp_path / "rtl" / "tb" / "check.vh")
     patched = subprocess.run([patch, "-p1", "--force", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
     assert patched.returncode == 0, patched.stdout + patched.stderr
 
@@ -302,7 +304,7 @@ def test_missing_iverilog_fails(tmp_path, monkeypatch):
         run_bench(tmp_path, "sum3_tb", [BENCHES / "sum3_tb.v", RTL / "sum3.v"])
 
 
-@pytest.mark.parametrize("output", ["", "12 passed, 0 failed\nsum3_tb.v:90: $finish called\n", "12 passed\n"])
+@pytest.mark.parametrize("output", ["", "12 passed, 0 failed\n3 passed, 1 failed\n", "12 passed\n"])
 def test_unparsed_summary_fails(output):
     with pytest.raises(pytest.fail.Exception):
         summary(output)

@@ -19,18 +19,7 @@ module appendix_a_tb;
 
   reg clear = 1'b1;
 
-  // check counting
-  integer passed = 0;
-  integer failed = 0;
-
-  task automatic check(input logic condition, input string what);
-    if (condition === 1'b1) begin
-      passed = passed + 1;
-    end else begin
-      failed = failed + 1;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.vh"
 
   // One generator per hold length, left at its default order. The offset must cancel at every
   // integrator output after each multiple of 8 L0 periods, which S3 gives and S2 does not.
@@ -88,10 +77,7 @@ module appendix_a_tb;
     wait (variant[0].periods == PERIODS && variant[1].periods == PERIODS && variant[2].periods == PERIODS);
     @(negedge clock);
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $stop(0);
-    $finish(0);
+    report;
   end
 
 endmodule

@@ -37,18 +37,7 @@ module sinc4_tb;
       .valid(valid)
   );
 
-  // check counting
-  integer passed = 0;
-  integer failed = 0;
-
-  task automatic check(input logic condition, input string what);
-    if (condition === 1'b1) begin
-      passed = passed + 1;
-    end else begin
-      failed = failed + 1;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.vh"
 
   integer sequence_number, period, pause, output_number;
   reg signed [WIDTH-1:0] want;
@@ -100,10 +89,7 @@ module sinc4_tb;
       step = 1'b0;
     end
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $stop(0);
-    $finish(0);
+    report;
   end
 
 endmodule

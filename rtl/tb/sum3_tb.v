@@ -31,18 +31,7 @@ module sum3_tb;
       .total(total)
   );
 
-  // check counting
-  integer passed = 0;
-  integer failed = 0;
-
-  task automatic check(input logic condition, input string what);
-    if (condition === 1'b1) begin
-      passed = passed + 1;
-    end else begin
-      failed = failed + 1;
-      $display("FAIL %s", what);
-    end
-  endtask
+  `include "check.vh"
 
   integer sequence_number, period, index, pause;
   reg signed [31:0] held;
@@ -85,10 +74,7 @@ module sum3_tb;
       $display("total %0d %0d", sequence_number, total);
     end
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0)
-      $stop(0);
-    $finish(0);
+    report;
   end
 
 endmodule
