@@ -134,7 +134,7 @@ For example, a stream of all ones gives a fourth result of 68 719 476 736 = 2^36
 Verification
 ------------
 
-``python3 -m pytest tests/test_rtl_filter.py`` generates the inputs, compiles each testbench with ``iverilog -g2012`` in a temporary folder, runs it with ``vvp -N`` and compares its printed results with the numpy models in opsizer/modulator.py. Each testbench ends with a line ``N passed, N failed`` and stops with ``$stop`` when a check failed, which ``vvp -N`` turns into exit code 1. The tests fail when iverilog, vvp, yosys or patch is missing, and when the last line of a run is not the count. Yosys synthesises sum3 and sinc4 and the test asserts that no latch is inferred and that the flip-flop count is the expected one (68 and 356).
+``python3 -m pytest tests/test_rtl_filter.py`` generates the inputs, compiles each testbench with ``iverilog -g2012`` in a temporary folder, runs it with ``vvp -N`` and compares its printed results with the numpy models in opsizer/modulator.py. Each testbench counts its checks with rtl/tb/check.vh, prints one line ``N passed, N failed`` and ends through ``$fatal`` when a check failed, so vvp exits with 1. The tests fail when iverilog, vvp, yosys or patch is missing, and when a run prints no count or more than one. Yosys synthesises sum3 and sinc4 and the test asserts that no latch is inferred and that the flip-flop count is the expected one (68 and 356).
 
 .. list-table::
    :header-rows: 1
