@@ -1,7 +1,7 @@
 CI time budget
 ==============
 
-CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cores. Each stage below was timed with ``taskset -c 0,1`` on this machine. The whole ``.ci/run`` took 339 s on a clean clone of commit 2a8c97c with an empty HOME (``taskset -c 0,1 bash .ci/run``).
+CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cores. Each stage below was timed with ``taskset -c 0,1`` on this machine. The whole ``.ci/run`` took 349 s on a clean clone of commit a5ccbfb with an empty HOME and a copy of shared/ beside it (``taskset -c 0,1 bash .ci/run``).
 
 .. list-table::
    :header-rows: 1
@@ -20,8 +20,8 @@ CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cor
      - ``make gmid`` and ``make design``, commit 2a8c97c
    * - own tests and RTL
      - 5 min
-     - 5.0 s
-     - ``python3 -m pytest -q``, commit 2a8c97c (104 tests and one listed miss, no RTL yet)
+     - 10.6 s
+     - ``python3 -m pytest -q`` inside ``.ci/run``, commit a5ccbfb (176 tests, the Icarus testbenches among them)
    * - layout and views
      - 2 min
      - 1.2 s
@@ -29,7 +29,7 @@ CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cor
    * - signoff opamp1 with faults
      - 25 min
      - 117 s
-     - ``signoff run signoff/opamp1.toml``, commit 6c4b6d0 (spec 73 s, three faults 41 s)
+     - ``signoff run signoff/opamp1.toml``, commit 0c56a7b (spec 69 to 73 s, three faults 41 s)
    * - mixed-signal runs
      - 10 min
      - none yet
