@@ -367,14 +367,10 @@ class Designer:
     """Holds the targets, the tables and the passives of every point while the sizes are chosen."""
 
     def __init__(self, spec, points, tables_folder, work):
-        self.spec, self.points = spec, []
-        corners = {}
-        for corner, process, temp in points:
-            entry = {"corner": corner, "process": process, "temp": temp,
-                     "tables": {device: gmid.Table.load(tables_folder, device, corner, temp) for device in gmid.DEVICES}}
-            self.points.append(entry)
-            corners[corner] = entry
-        self.work = work
+        self.spec, self.work = spec, work
+        self.points = [{"corner": corner, "process": process, "temp": temp,
+                        "tables": {device: gmid.Table.load(tables_folder, device, corner, temp) for device in gmid.DEVICES}}
+                       for corner, process, temp in points]
 
     def attach_corners(self, limits):
         for entry in self.points:
@@ -402,6 +398,8 @@ def _fingered(entry, finger, fingers=None):
 def _bisect(low, high, good, step):
     """Smallest value on a grid of step between low and high for which good() holds; good must rise with it."""
     low, high = round(low / step), round(high / step)
+    if good(low * step):
+        return low * step
     if not good(high * step):
         return None
     while high - low > 1:
@@ -410,7 +408,7 @@ def _bisect(low, high, good, step):
             high = middle
         else:
             low = middle
-    return high * step if not good(low * step) else low * step
+    return high * step
 
 
 def solve(targets_path, limits_path, tables_folder, work):

@@ -84,3 +84,9 @@ def test_committed_sizes_meet_their_prediction():
         assert figures["pm_deg"] >= targets["phase_margin_deg"], point
         assert figures["ugb_mhz"] >= targets["ugb_mhz"], point
         assert figures["cascode_ratio"] >= targets["cascode_ratio"], point
+
+
+@pytest.mark.parametrize("threshold, found", [(1.0, 1.0), (2.52, 2.52), (2.5, 2.52), (5.0, 5.0), (5.01, None)])
+def test_grid_search(threshold, found):
+    result = design._bisect(1.0, 5.0, lambda value: value >= threshold - 1e-9, 0.04)
+    assert result == (found if found is None else pytest.approx(found))
