@@ -75,15 +75,7 @@ module control_tb;
       conversions_done <= conversions_done + 1;
   end
 
-  // S3 by concatenation with the complement, 1 where the sign is -
-  reg reference [0:7];
-  integer length, position;
-  initial begin
-    reference[0] = 1'b0;
-    for (length = 1; length < 8; length = length * 2)
-      for (position = 0; position < length; position = position + 1)
-        reference[length + position] = ~reference[position];
-  end
+  `include "s3_reference.vh"
 
   // INV at the moment it changes
   integer inv_changes = 0, changes_in_phase = 0;

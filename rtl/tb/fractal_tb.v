@@ -43,15 +43,7 @@ module fractal_tb;
   reg random_step = 1'b0;
   integer seed = 11;
 
-  // S3 from S0 = (+) by repeated concatenation with the complement, 1 where the sign is -
-  reg reference [0:7];
-  integer length, position;
-  initial begin
-    reference[0] = 1'b0;
-    for (length = 1; length < 8; length = length * 2)
-      for (position = 0; position < length; position = position + 1)
-        reference[length + position] = ~reference[position];
-  end
+  `include "s3_reference.vh"
 
   genvar n;
   for (n = 0; n < VARIANTS; n = n + 1) begin : variant
