@@ -60,6 +60,22 @@ TAPS = {"ptap1": (PTAP, 0.6, "vss"), "ntap1": (NTAP, 0.9, "vdd")}
 # passives
 CAP_MARGIN = 0.6
 
+# supplies
+SUPPLIES = ("vdd", "vss")
+SUPPLY_SLOTS = 2
+SUPPLY_TRUNK = 2.0
+SUPPLY_SPACE = 0.34
+STAR_WIDTH = 2.0
+STAR_GAP = 1.0
+CUT_SPACE = 0.29
+CUT_ENCLOSURE = 0.06
+
+# Current that moves with the output, or with the error amplifier's steering, returns on a branch of its
+# own that meets the rest of its supply only at the pin. Sharing wire with the bias mirrors would move
+# their sources and close a second common-mode loop around the CMFB.
+SUPPLY_BRANCHES = {"XOP": "output", "XON": "output", "XKP": "output", "XKN": "output", "XGP": "output",
+                   "XGN": "output", "XE0": "error", "XE3": "error", "XE4": "error"}
+
 INPUTS = {"inp", "inn", "vcm", "ibias", "cmfb_in"}
 OUTPUTS = {"outp", "outn", "cmfb_out"}
 
@@ -168,6 +184,16 @@ class Canvas:
     def cut(self, layer, x, y, size=CUT, cell=None):
         return self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, cell)
 
+    def cuts(self, layer, x1, y1, x2, y2):
+        """As many cuts as fit in the overlap of two metals, at least one."""
+        pitch = CUT + CUT_SPACE
+        columns = max(1, int((abs(x2 - x1) - 2 * CUT_ENCLOSURE - CUT) / pitch + 1e-6) + 1)
+        rows = max(1, int((abs(y2 - y1) - 2 * CUT_ENCLOSURE - CUT) / pitch + 1e-6) + 1)
+        middle_x, middle_y = (x1 + x2) / 2, (y1 + y2) / 2
+        for column in range(columns):
+            for row in range(rows):
+                self.cut(layer, middle_x + (column - (columns - 1) / 2) * pitch, middle_y + (row - (rows - 1) / 2) * pitch)
+
     def variant(self, name, params):
         found = self.layout.create_cell(name, "SG13_dev", params)
         if found is None:
@@ -206,11 +232,25 @@ class Finger:
     length: float
 
 
+def branch(device, net, gate=False):
+    """The supply branch that a terminal joins: its own for the devices listed, quiet for a gate."""
+    if net not in SUPPLIES:
+        return net
+    if gate:
+        return f"{net}.quiet"
+    return f"{net}.{SUPPLY_BRANCHES[device]}" if device in SUPPLY_BRANCHES else net
+
+
+def supply_of(net):
+    return net.split(".")[0] if net.split(".")[0] in SUPPLIES else None
+
+
 def fingers(devices, name, count=None):
     device = devices[name]
     drain, gate, source, _ = device.nets
     pcell = {"sg13_hv_nmos": "nmosHV", "sg13_hv_pmos": "pmosHV"}[device.model]
-    one = Finger(name, gate, drain, source, pcell, device.finger, device.params["l"])
+    one = Finger(name, branch(name, gate, gate=True), branch(name, drain), branch(name, source), pcell,
+                 device.finger, device.params["l"])
     return [one] * (device.count if count is None else count)
 
 
@@ -583,6 +623,7 @@ class Net:
     trunk: float = None
     fixed: tuple = None
     extent: db.DBox = None
+    layer: tuple = METAL4
 
 
 def band_of(row, terminal):
@@ -602,20 +643,34 @@ def collect(terminals, fixed, ports):
     return {name: net for name, net in nets.items() if len(net.stubs) + bool(net.fixed) > 1 or name in ports}
 
 
+def slots_of(name):
+    return SUPPLY_SLOTS if supply_of(name) and not name.endswith(".quiet") else 1
+
+
+def trunk_width(name):
+    return SUPPLY_TRUNK if slots_of(name) > 1 else TRUNK
+
+
 def plan_routes(nets, ports):
-    """Trunk x on Metal4 and track lanes on Metal3, both from the x of the terminals alone."""
+    """Trunk x on Metal4 and track lanes on Metal3, both from the x of the terminals alone.
+
+    Each supply has its core branch on the axis and its output and error branches beside it. Every
+    branch trunk is held free up to the band past its supply's last one, where draw_stars joins them.
+    """
     trunks = []
 
-    def free(x, low, high):
-        return all(abs(x - other) > TRUNK_PITCH - 1e-6 or high + 1 < other_low or low > other_high + 1
-                   for other, other_low, other_high in trunks)
+    def free(x, low, high, width=TRUNK):
+        for other, other_low, other_high, other_width in trunks:
+            space = SUPPLY_SPACE if max(width, other_width) > TRUNK else TRUNK_PITCH - TRUNK
+            if abs(x - other) < (width + other_width) / 2 + space - 1e-6 and not (high + 1 < other_low or low > other_high + 1):
+                return False
+        return True
 
-    def take(net, wanted):
-        low, high = min(net.bands), max(net.bands)
+    def take(net, wanted, low, high):
         for step in range(2000):
             for column in (wanted + step, wanted - step):
                 if free(column * TRUNK_PITCH, low, high):
-                    trunks.append((column * TRUNK_PITCH, low, high))
+                    trunks.append((column * TRUNK_PITCH, low, high, TRUNK))
                     net.trunk = snap(column * TRUNK_PITCH)
                     return column
         raise RuntimeError(f"no room for the trunk of {net.name}")
@@ -623,14 +678,36 @@ def plan_routes(nets, ports):
     for net in nets.values():
         if net.fixed:
             net.trunk = snap(net.fixed[0])
-            trunks.append((net.trunk, min(net.bands | {net.fixed[2]}), net.fixed[2]))
+            trunks.append((net.trunk, min(net.bands | {net.fixed[2]}), net.fixed[2], TRUNK))
+
+    # supply branches, held up to the star band
+    stars = {}
+    for supply, upward in (("vdd", True), ("vss", False)):
+        bands = [band for net in nets.values() if supply_of(net.name) == supply for band in net.bands]
+        if supply not in nets or not bands:
+            raise RuntimeError(f"the supply {supply} has no terminals")
+        stars[supply] = max(bands) + 1 if upward else min(bands) - 1
+    offset = SUPPLY_TRUNK + SUPPLY_SPACE
+    supplies = [net for net in nets.values() if supply_of(net.name)]
+    for net in sorted(supplies, key=lambda net: net.name.endswith(".quiet")):
+        supply = supply_of(net.name)
+        low, high = min(net.bands | {stars[supply]}), max(net.bands | {stars[supply]})
+        if net.name.endswith(".quiet"):
+            take(net, round(statistics.median(stub.x for _, stub in net.stubs) / TRUNK_PITCH), low, high)
+            continue
+        net.trunk = {"output": -offset, "error": offset}.get(net.name.partition(".")[2], 0.0)
+        others = [trunk for trunk in trunks if not (high < trunk[1] or low > trunk[2])]
+        if any(abs(net.trunk - other) < (SUPPLY_TRUNK + width) / 2 + SUPPLY_SPACE - 1e-6 for other, _, _, width in others):
+            raise RuntimeError(f"the trunk of {net.name} meets another trunk")
+        trunks.append((net.trunk, low, high, SUPPLY_TRUNK))
+
     for net in sorted(nets.values(), key=lambda net: net.name):
         if net.trunk is not None or not (len(net.bands) > 1 or net.name in ports):
             continue
-        column = take(net, round(statistics.median(stub.x for _, stub in net.stubs) / TRUNK_PITCH))
+        column = take(net, round(statistics.median(stub.x for _, stub in net.stubs) / TRUNK_PITCH), min(net.bands), max(net.bands))
         partner = nets.get(mirror_net(net.name))
         if partner is not None and partner is not net and partner.trunk is None and len(partner.bands) > 1:
-            take(partner, -column)
+            take(partner, -column, min(partner.bands), max(partner.bands))
 
     spans = {}
     for net in nets.values():
@@ -640,7 +717,9 @@ def plan_routes(nets, ports):
         for band, xs in by_band.items():
             if net.trunk is None and len(xs) < 2:
                 continue
-            xs = xs + ([net.trunk] if net.trunk is not None else [])
+            if net.trunk is not None:
+                half = trunk_width(net.name) / 2
+                xs = xs + [net.trunk - half + 0.2, net.trunk + half - 0.2]
             low, high = min(xs) - 0.2, max(xs) + 0.2
             middle = (low + high) / 2
             low, high = min(low, middle - 0.4), max(high, middle + 0.4)
@@ -651,18 +730,22 @@ def plan_routes(nets, ports):
         name = span[0]
         return (mirror_net(name) == name, min(name, mirror_net(name)), name)
 
+    def clear(used, low, high):
+        return all(high + 0.5 < other_low or low > other_high + 0.5 for other_low, other_high in used)
+
     lanes, counts = {}, {}
     for band, items in spans.items():
         taken = []
         for name, low, high in sorted(items, key=order):
-            for lane, used in enumerate(taken):
-                if all(high + 0.5 < other_low or low > other_high + 0.5 for other_low, other_high in used):
-                    used.append((low, high))
-                    break
-            else:
-                lane = len(taken)
-                taken.append([(low, high)])
-            lanes[(band, name)] = (lane, low, high)
+            slots = slots_of(name)
+            lane = 0
+            while not all(lane + k >= len(taken) or clear(taken[lane + k], low, high) for k in range(slots)):
+                lane += 1
+            while len(taken) < lane + slots:
+                taken.append([])
+            for k in range(slots):
+                taken[lane + k].append((low, high))
+            lanes[(band, name)] = (lane, low, high, slots)
         counts[band] = len(taken)
     return lanes, counts
 
@@ -682,8 +765,8 @@ def stack(rows, counts):
     return bases
 
 
-def lane_y(bases, band, lane):
-    return snap(bases[band] + (lane if band % 2 == 0 else -lane) * TRACK_PITCH)
+def lane_y(bases, band, lane, slots=1):
+    return snap(bases[band] + (lane + (slots - 1) / 2) * (1 if band % 2 == 0 else -1) * TRACK_PITCH)
 
 
 def draw_routes(canvas, nets, lanes, bases):
@@ -691,23 +774,54 @@ def draw_routes(canvas, nets, lanes, bases):
         for band, stub in net.stubs:
             if (band, net.name) not in lanes:
                 continue
-            y = lane_y(bases, band, lanes[(band, net.name)][0])
+            lane, _, _, slots = lanes[(band, net.name)]
+            y = lane_y(bases, band, lane, slots)
             canvas.cut(VIA1, stub.x, stub.y)
             canvas.box(METAL2, stub.x - STUB / 2, min(stub.y, y) - 0.155, stub.x + STUB / 2, max(stub.y, y) + 0.155)
             canvas.cut(VIA2, stub.x, y)
-        ys = [net.fixed[1]] if net.fixed else []
-        for (band, name), (lane, low, high) in lanes.items():
+        ends = [net.fixed[1] - 0.155, net.fixed[1] + 0.155] if net.fixed else []
+        half_trunk = trunk_width(net.name) / 2
+        for (band, name), (lane, low, high, slots) in lanes.items():
             if name == net.name:
-                y = lane_y(bases, band, lane)
-                canvas.box(METAL3, low, y - TRACK / 2, high, y + TRACK / 2)
-                if net.trunk is not None:
+                y = lane_y(bases, band, lane, slots)
+                half = ((slots - 1) * TRACK_PITCH + TRACK) / 2
+                canvas.box(METAL3, low, y - half, high, y + half)
+                if net.trunk is None:
+                    continue
+                if slots > 1:
+                    canvas.cuts(VIA3, net.trunk - half_trunk, y - half, net.trunk + half_trunk, y + half)
+                else:
                     canvas.cut(VIA3, net.trunk, y)
-                    ys.append(y)
+                ends += [y - max(half, 0.155), y + max(half, 0.155)]
         if net.trunk is not None:
-            low, high = min(ys), max(ys)
+            low, high = min(ends), max(ends)
             middle = (low + high) / 2
-            low, high = min(low, middle - 0.6), max(high, middle + 0.6)
-            net.extent = canvas.box(METAL4, net.trunk - TRUNK / 2, low - 0.155, net.trunk + TRUNK / 2, high + 0.155)
+            low, high = min(low, middle - 0.755), max(high, middle + 0.755)
+            net.extent = canvas.box(METAL4, net.trunk - half_trunk, low, net.trunk + half_trunk, high)
+
+
+def draw_stars(canvas, nets):
+    """Joins the branches of each supply on a Metal5 bar past their last lanes. The bar is the pin.
+
+    The core branch meets the bar under the label, and the other branches along it, so that no wire
+    carries the current of two branches.
+    """
+    for supply, upward in (("vdd", True), ("vss", False)):
+        branches = [net for net in nets.values() if supply_of(net.name) == supply and net.trunk is not None]
+        if upward:
+            edge = snap(max(net.extent.top for net in branches) + STAR_GAP)
+            bottom, top = edge, edge + STAR_WIDTH
+        else:
+            edge = snap(min(net.extent.bottom for net in branches) - STAR_GAP)
+            bottom, top = edge - STAR_WIDTH, edge
+        for net in branches:
+            half = trunk_width(net.name) / 2
+            canvas.box(METAL4, net.trunk - half, min(net.extent.bottom, bottom), net.trunk + half, max(net.extent.top, top))
+            canvas.cuts(VIA4, net.trunk - half, bottom, net.trunk + half, top)
+        left = min(net.trunk - trunk_width(net.name) / 2 for net in branches)
+        right = max(net.trunk + trunk_width(net.name) / 2 for net in branches)
+        nets[supply].extent = canvas.box(METAL5, left, bottom, right, top)
+        nets[supply].layer = METAL5
 
 
 def draw_implants(canvas, rows, rings):
@@ -751,11 +865,12 @@ def draw(text):
     for name, net in final.items():
         net.trunk = nets[name].trunk
     draw_routes(canvas, final, lanes, bases)
+    draw_stars(canvas, final)
     draw_implants(canvas, rows, rings)
     for name in ports:
         if final[name].extent is None:
             raise RuntimeError(f"the port {name} got no trunk")
-        canvas.label(METAL4, name, final[name].trunk, final[name].extent.center().y)
+        canvas.label(final[name].layer, name, final[name].trunk, final[name].extent.center().y)
     return canvas, ports, final
 
 
@@ -767,21 +882,21 @@ def write_lef(path, canvas, ports, nets):
         direction = "INPUT" if name in INPUTS else "OUTPUT" if name in OUTPUTS else "INOUT"
         use = {"vdd": "POWER", "vss": "GROUND"}.get(name, "SIGNAL")
         rect = nets[name].extent
-        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT", "      LAYER Metal4 ;",
+        lines += [f"  PIN {name}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT", f"      LAYER {LEF_METALS[nets[name].layer]} ;",
                   f"        RECT {rect.left:.3f} {rect.bottom:.3f} {rect.right:.3f} {rect.top:.3f} ;", "    END", f"  END {name}"]
 
-    # every other metal is an obstruction, Metal4 shape by shape around the pins
+    # every other metal is an obstruction, shape by shape around the pins on their layers
     lines.append("  OBS")
-    pins = db.Region()
+    pins = {}
     for name in ports:
-        pins.insert(nets[name].extent.to_itype(canvas.layout.dbu))
+        pins.setdefault(nets[name].layer, db.Region()).insert(nets[name].extent.to_itype(canvas.layout.dbu))
     for layer, name in LEF_METALS.items():
         region = db.Region(canvas.top.begin_shapes_rec(canvas.layout.layer(*layer)))
         if region.is_empty():
             continue
         lines.append(f"    LAYER {name} ;")
-        if layer == METAL4:
-            rects = [piece.bbox().to_dtype(canvas.layout.dbu) for piece in (region - pins).merged().each()]
+        if layer in pins:
+            rects = [piece.bbox().to_dtype(canvas.layout.dbu) for piece in (region - pins[layer]).merged().each()]
         else:
             rects = [region.bbox().to_dtype(canvas.layout.dbu)]
         lines += [f"      RECT {rect.left:.3f} {rect.bottom:.3f} {rect.right:.3f} {rect.top:.3f} ;" for rect in rects]
