@@ -6,13 +6,13 @@ MACRO opamp1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
   FOREIGN opamp1 0 0 ;
-  SIZE 112.020 BY 241.365 ;
+  SIZE 112.020 BY 263.140 ;
   PIN inp
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 57.080 49.180 57.340 64.030 ;
+        RECT 57.680 62.355 57.940 78.405 ;
     END
   END inp
   PIN inn
@@ -20,7 +20,7 @@ MACRO opamp1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 54.680 49.780 54.940 64.630 ;
+        RECT 54.080 62.955 54.340 79.005 ;
     END
   END inn
   PIN outp
@@ -28,7 +28,7 @@ MACRO opamp1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 51.980 5.920 52.240 130.400 ;
+        RECT 51.980 9.495 52.240 152.175 ;
     END
   END outp
   PIN outn
@@ -36,7 +36,7 @@ MACRO opamp1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 59.780 5.920 60.040 130.400 ;
+        RECT 59.780 9.495 60.040 152.175 ;
     END
   END outn
   PIN vcm
@@ -44,7 +44,7 @@ MACRO opamp1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 57.080 30.280 57.340 31.790 ;
+        RECT 57.680 41.055 57.940 42.565 ;
     END
   END vcm
   PIN ibias
@@ -52,7 +52,7 @@ MACRO opamp1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 54.080 0.600 54.340 24.670 ;
+        RECT 51.080 4.175 51.340 34.245 ;
     END
   END ibias
   PIN cmfb_out
@@ -60,7 +60,7 @@ MACRO opamp1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 67.880 47.680 68.140 93.010 ;
+        RECT 69.680 58.455 69.940 110.585 ;
     END
   END cmfb_out
   PIN cmfb_in
@@ -68,54 +68,67 @@ MACRO opamp1
     USE SIGNAL ;
     PORT
       LAYER Metal4 ;
-        RECT 53.480 94.800 53.740 96.310 ;
+        RECT 51.080 115.975 51.340 117.485 ;
     END
   END cmfb_in
   PIN vdd
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER Metal4 ;
-        RECT 57.680 17.240 57.940 105.550 ;
+      LAYER Metal5 ;
+        RECT 52.670 128.300 60.940 130.300 ;
     END
   END vdd
   PIN vss
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER Metal4 ;
-        RECT 53.480 0.000 53.740 77.070 ;
+      LAYER Metal5 ;
+        RECT 52.670 0.000 61.540 2.000 ;
     END
   END vss
   OBS
     LAYER Metal1 ;
-      RECT 1.030 1.445 110.990 127.825 ;
+      RECT 1.030 5.020 110.990 149.600 ;
     LAYER Metal2 ;
-      RECT 1.390 0.000 110.630 128.800 ;
+      RECT 1.390 3.275 110.630 150.575 ;
     LAYER Metal3 ;
-      RECT 1.300 0.025 110.720 128.775 ;
+      RECT 1.300 3.000 110.720 150.550 ;
     LAYER Metal4 ;
-      RECT 16.280 21.660 16.540 28.490 ;
-      RECT 18.680 21.060 18.940 46.190 ;
-      RECT 60.680 13.940 60.940 46.190 ;
-      RECT 93.080 28.180 93.340 46.190 ;
-      RECT 48.080 32.080 48.340 47.990 ;
-      RECT 55.880 15.140 56.140 76.470 ;
-      RECT 35.480 46.480 35.740 92.410 ;
-      RECT 55.280 14.540 55.540 92.410 ;
-      RECT 76.280 46.480 76.540 92.410 ;
-      RECT 46.280 46.480 46.540 93.010 ;
-      RECT 45.080 30.280 45.340 93.610 ;
-      RECT 51.080 14.540 51.340 95.110 ;
-      RECT 34.280 92.700 34.540 104.950 ;
-      RECT 77.480 92.700 77.740 104.950 ;
-      RECT 56.480 31.480 56.740 128.800 ;
-      RECT 46.980 6.520 47.240 130.400 ;
-      RECT 64.780 6.520 65.040 130.400 ;
+      RECT 57.350 0.000 59.350 24.125 ;
+      RECT 16.280 30.035 16.540 38.065 ;
+      RECT 52.670 0.000 54.670 39.240 ;
+      RECT 18.680 29.435 18.940 56.965 ;
+      RECT 93.080 37.755 93.340 56.965 ;
+      RECT 48.080 42.855 48.340 57.565 ;
+      RECT 30.080 19.915 30.340 59.365 ;
+      RECT 81.680 19.915 81.940 59.365 ;
+      RECT 58.280 42.255 58.540 59.965 ;
+      RECT 50.480 20.515 50.740 90.845 ;
+      RECT 55.010 0.000 57.010 92.020 ;
+      RECT 34.280 57.255 34.540 109.985 ;
+      RECT 77.480 57.255 77.740 109.985 ;
+      RECT 44.480 58.455 44.740 110.585 ;
+      RECT 62.480 41.055 62.740 110.585 ;
+      RECT 63.080 21.115 63.340 111.185 ;
+      RECT 61.280 0.000 61.540 115.985 ;
+      RECT 46.280 21.115 46.540 116.285 ;
+      RECT 30.080 110.275 30.340 126.125 ;
+      RECT 81.680 110.275 81.940 126.125 ;
+      RECT 52.670 113.575 54.670 130.300 ;
+      RECT 55.010 92.660 57.010 130.300 ;
+      RECT 57.350 112.375 59.350 130.300 ;
+      RECT 60.680 25.615 60.940 130.300 ;
+      RECT 61.880 43.455 62.140 150.575 ;
+      RECT 46.980 10.095 47.240 152.175 ;
+      RECT 64.780 10.095 65.040 152.175 ;
     LAYER Metal5 ;
-      RECT 1.610 129.845 110.410 241.365 ;
+      RECT 51.610 151.620 52.610 153.620 ;
+      RECT 59.410 151.620 60.410 153.620 ;
+      RECT 1.610 151.620 55.710 263.140 ;
+      RECT 56.310 151.620 110.410 263.140 ;
     LAYER TopMetal1 ;
-      RECT 2.200 129.845 109.820 240.775 ;
+      RECT 2.200 151.620 109.820 262.550 ;
   END
 END opamp1
 

@@ -42,6 +42,8 @@ def main(argv=None):
             command = "opsizer design " + " ".join([args.targets, args.limits, args.tables, args.out])
             path, result = design.run(args.targets, args.limits, args.tables, args.out, command)
             print(path)
+            for point, (device, margin) in design.smallest_margins(result["saturation"]).items():
+                print(f"smallest vds - vdss at {point}: {margin:.1f} mV ({device})")
             for miss in result["misses"]:
                 print(f"target missed in prediction: {miss}")
         elif args.step == "netlist":

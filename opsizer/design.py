@@ -3,16 +3,19 @@
 import copy
 import math
 import os
+import re
 import shutil
 import subprocess
 import tempfile
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import jinja2
 import numpy as np
 
-from . import gmid, loopgain, sizes
+from . import gmid, loopgain, netlist, sizes
 
 BOLTZMANN = 1.380649e-23
 DC_HZ = 1e-3
@@ -30,6 +33,9 @@ TARGET_ROWS = {
     "cmfb_gain_margin_db": ("cmfb_gain_margin", "min"),
     "supply_current_ua": ("supply_current", "max"),
 }
+SATURATION_FLOOR_MV = 100.0
+TRIODE_DEVICES = ("XRP", "XRN")
+OUTPUT_WINDOW_V = 0.1
 FIGURES = ("dc_gain_db", "ugb_mhz", "pm_deg", "gm_db", "cmfb_pm_deg", "cmfb_gm_db", "vn_100k", "idd_ua")
 SIZE_SECTIONS = ("bias", "currents", "device", "multiplier", "resistor", "capacitor")
 
@@ -60,6 +66,16 @@ def load_targets(path, limits_path):
         target, limit = spec["targets"][key], rows[row][side]
         if (target < limit) if side == "min" else (target > limit):
             raise DesignError(f"{path}: target {key} = {target:g} is looser than the limit {limit:g} of row {row}")
+    margin = spec["targets"].get("saturation_margin_mv")
+    if margin is None:
+        raise DesignError(f"{path}: no target saturation_margin_mv")
+    if not margin >= SATURATION_FLOOR_MV:
+        raise DesignError(f"{path}: target saturation_margin_mv = {margin:g} is looser than the floor of {SATURATION_FLOOR_MV:g} mV")
+    if "degeneration" not in spec["resistor"]:
+        raise DesignError(f"{path}: no [resistor.degeneration] section")
+    tails = spec["multiplier"].get("error_tail")
+    if not isinstance(tails, int) or tails < 2 or tails % 2:
+        raise DesignError(f"{path}: multiplier error_tail = {tails} must be an even count, as each side of the error pair takes half")
     return spec, gmid.points(limits_path), limits
 
 
@@ -105,10 +121,11 @@ def bias(table, width, length, current, vds, vsb, diode=False):
 
 
 def passives(point, design, work):
-    """Resistance of one sense segment and capacitance per um^2 of cap_cmim at one corner, from ngspice."""
+    """Resistance of one sense segment, capacitance per um^2 of cap_cmim, substrate capacitance of one sense
+    segment and resistance of one degeneration segment at one corner, from ngspice."""
     corner, process, temp = point["corner"], point["process"], point["temp"]
     models = gmid._models() / "models"
-    segment = design["resistor"]["sense"]
+    segment, degeneration = design["resistor"]["sense"], design["resistor"]["degeneration"]
     deck = "\n".join([
         f"* passives at {corner}, {temp:g} C",
         f".lib {models}/cornerRES.lib res_{point['res']}", f".lib {models}/cornerCAP.lib cap_{point['cap']}",
@@ -116,18 +133,20 @@ def passives(point, design, work):
         "vr r 0 dc 0 ac 1", f"xr r 0 0 rppd w={segment['w']:g}u l={segment['l']:g}u",
         "vs s 0 dc 0 ac 1", f"xs s s 0 rppd w={segment['w']:g}u l={segment['l']:g}u",
         "vc c 0 dc 0 ac 1", "xc c 0 cap_cmim w=50u l=50u",
-        ".control", "ac lin 1 1k 1k", "let conductance = real(-i(vr))", "let susceptance = imag(-i(vc))",
-        "let substrate = imag(-i(vs))", "print conductance susceptance substrate", ".endc", ".end", ""])
+        "vd d 0 dc 0 ac 1", f"xd d 0 0 rppd w={degeneration['w']:g}u l={degeneration['l']:g}u",
+        ".control", "set num_threads=1", "ac lin 1 1k 1k", "let conductance = real(-i(vr))", "let susceptance = imag(-i(vc))",
+        "let substrate = imag(-i(vs))", "let degeneration = real(-i(vd))",
+        "print conductance susceptance substrate degeneration", ".endc", ".end", ""])
     folder = Path(work) / f"passives_{corner}_{temp:g}"
     folder.mkdir(parents=True, exist_ok=True)
     try:
         text = gmid._ngspice(deck, folder)
         conductance, susceptance = gmid._printed(text, "conductance"), gmid._printed(text, "susceptance")
-        substrate = gmid._printed(text, "substrate")
+        substrate, degenerating = gmid._printed(text, "substrate"), gmid._printed(text, "degeneration")
     except gmid.TableError as error:
         raise DesignError(str(error)) from None
     omega = 2 * math.pi * 1e3
-    return 1 / conductance, susceptance / omega / 2500.0, substrate / omega
+    return 1 / conductance, susceptance / omega / 2500.0, substrate / omega, 1 / degenerating
 
 
 def operating_points(design, nodes, load, point):
@@ -176,12 +195,15 @@ def operating_points(design, nodes, load, point):
     return ops, nodes_found
 
 
-def small_signal(design, load, ops, point, resistance, carea, segment_capacitance):
+def small_signal(design, load, ops, point, resistance, carea, segment_capacitance, degeneration_segment):
     """The values the predictions are made from, per half circuit."""
     device, multiplier = design["device"], design["multiplier"]
     segment_count = 2 * design["resistor"]["sense"]["segments"]
     capacitor = design["capacitor"]["ahuja"]
     gneg = ops["negative_pair"].gm / (1 + ops["negative_pair"].gm / ops["triode_conductance"])
+    # Each error-pair device sees half of the string between the two sources, with its body effect.
+    error, half_string = ops["error_pair"], design["resistor"]["degeneration"]["count"] * degeneration_segment / 2
+    gm_error = error.gm / (1 + (error.gm + error.gmb) * half_string)
     gr = 1 / (segment_count * resistance)
     pc = ops["pcascode"]
     pmos_side = (ops["load"].gds + ops["cmfb"].gds) * pc.gds / (pc.gm + pc.gmb + pc.gds)
@@ -212,7 +234,7 @@ def small_signal(design, load, ops, point, resistance, carea, segment_capacitanc
         "cgd2": ops["second"].cgd,
         "cc": capacitor["count"] * capacitor["w"] * capacitor["l"] * carea,
         "gneg": gneg, "gr": gr,
-        "gm_error": ops["error_pair"].gm, "gm_error_load": ops["error_load"].gm,
+        "gm_error": gm_error, "gm_error_load": ops["error_load"].gm,
         "cascode_gs": ops["cascode"].cgs, "cascode_gd": ops["cascode"].cgd, "cascode_gate": ops["cascode"].cgg,
         "cx_ground": ops["input"].cdd + ops["sink"].cdd, "pcascode_gate": pc.cgg,
         "pcascode_gm": pc.gm, "pcascode_gmb": pc.gmb, "pcascode_gds": pc.gds,
@@ -485,7 +507,13 @@ def solve(targets_path, limits_path, tables_folder, work):
         else:
             raise DesignError("no second-stage width meets the phase and gain margin targets")
 
-    return design, predict(designer, design, targets)
+    result = predict(designer, design, targets)
+    result["saturation"] = saturation(designer, design, work)
+    misses = saturation_misses(result["saturation"], targets["saturation_margin_mv"])
+    if misses:
+        raise DesignError(f"vds - vdss below the target of {targets['saturation_margin_mv']:g} mV: "
+                          + ", ".join(f"{device} {margin:.1f} mV at {point}" for point, device, margin in misses))
+    return design, result
 
 
 def predict(designer, design, targets=None):
@@ -512,6 +540,110 @@ def predict(designer, design, targets=None):
                 misses.append(f"cmfb_constant: K = {f['cmfb_constant_us']:.3g} uS at {name} against "
                               f"{targets['cmfb_constant']:g} x gmc = {targets['cmfb_constant'] * f['cascode_ratio'] * f['gm1_us']:.3g} uS")
     return {"predicted": predicted, "cc_half": halved, "misses": misses}
+
+
+def saturated_devices(text):
+    """(name, model) of every MOS of the cell that must stay in saturation, from its netlist."""
+    found = []
+    for line in text.split(".subckt", 1)[-1].splitlines():
+        words = line.split()
+        models = [word for word in words if word in gmid.DEVICES.values()]
+        if words and words[0][0] in "xX" and models and words[0].upper() not in TRIODE_DEVICES:
+            found.append((words[0].upper(), models[0]))
+    return found
+
+
+def saturation_deck(cell, point, devices, load, ibias):
+    """One operating point in unity feedback as in the supply bench, printing vds and vdss of every device."""
+    models = gmid._models() / "models"
+    vcm = load["vcm"]
+    probes = [f"print @n.xdut.{name.lower()}.n{model}[{quantity}]" for name, model in devices for quantity in ("vds", "vdss")]
+    return "\n".join([
+        f"* saturation margins at {point['corner']}, {point['temp']:g} C",
+        f".lib {models}/cornerMOShv.lib mos_{point['process']}", f".lib {models}/cornerRES.lib res_{point['res']}",
+        f".lib {models}/cornerCAP.lib cap_{point['cap']}", f".temp {point['temp']:g}", f".include {Path(cell).resolve()}",
+        f"Vdd vdd 0 {load['vdd']:g}", f"Vcm vcm 0 {vcm:g}", f"Ib vdd ibias {ibias:g}u",
+        "Xdut inp inn outp outn vcm ibias cmfb cmfb vdd 0 opamp1",
+        "Rfp outp inn 1G", "Rfn outn inp 1G",
+        f"Clp outp 0 {load['capacitance_pf']:g}p", f"Cln outn 0 {load['capacitance_pf']:g}p",
+        # The inputs are set as well, because without them ngspice can fall back to a transient op that
+        # stops with the inputs still charging through the 1 GOhm.
+        f".nodeset v(outp)={vcm:g} v(outn)={vcm:g} v(inp)={vcm:g} v(inn)={vcm:g} v(cmfb)=2.2",
+        ".control", "set num_threads=1", "op", "print v(outp) v(outn)", *probes, ".endc", ".end", ""])
+
+
+PRINTED = re.compile(r"@n\.xdut\.(\w+)\.nsg13_hv_[np]mos\[(vds|vdss)\]\s*=\s*(\S+)")
+
+
+def read_margins(text, devices):
+    """vds - vdss in mV of every listed device, from the lines that ngspice printed."""
+    found = {}
+    for line in text.splitlines():
+        line = line.strip().lower()
+        if not line.startswith("@n.xdut."):
+            continue
+        match = PRINTED.fullmatch(line)
+        try:
+            value = float(match[3])
+        except (TypeError, ValueError):
+            raise DesignError(f"unreadable ngspice line: {line}") from None
+        if not math.isfinite(value):
+            raise DesignError(f"unreadable ngspice line: {line}")
+        found[match[1].upper(), match[2]] = value
+    margins = {}
+    for name, _ in devices:
+        if (name, "vds") not in found or (name, "vdss") not in found:
+            raise DesignError(f"ngspice printed no vds and vdss of {name}")
+        margins[name] = (found[name, "vds"] - found[name, "vdss"]) * 1e3
+    return margins
+
+
+def saturation_misses(margins, bound):
+    """(point, device, margin) of every margin below the bound, the smallest first; a value that is no number misses."""
+    misses = [(point, device, margin) for point, found in margins.items() for device, margin in found.items()
+              if not margin >= bound]
+    return sorted(misses, key=lambda miss: (not math.isnan(miss[2]), miss[2]))
+
+
+def smallest_margins(margins):
+    """(device, margin) with the smallest margin at every point."""
+    return {point: min(found.items(), key=lambda item: item[1]) for point, found in margins.items()}
+
+
+def saturation(designer, design, work):
+    """vds - vdss in mV of every device meant to be in saturation, at every point, from one ngspice .op each."""
+    folder = Path(work) / "saturation"
+    folder.mkdir(parents=True, exist_ok=True)
+    candidate = folder / "candidate.toml"
+    candidate.write_text("\n".join(_toml_tables(design)))
+    try:
+        cell = netlist.write(candidate, folder / "opamp1.spice")
+    except (sizes.SizesError, jinja2.TemplateError) as error:
+        raise DesignError(f"candidate netlist: {error}") from None
+    devices = saturated_devices(cell.read_text())
+    if not devices:
+        raise DesignError(f"{cell}: no MOS devices")
+    load, ibias = designer.spec["load"], design["bias"]["ibias"]
+
+    def measure(point):
+        name = f"{point['corner']}_{point['temp']:g}"
+        run = folder / name
+        run.mkdir()
+        try:
+            text = gmid._ngspice(saturation_deck(cell, point, devices, load, ibias), run)
+            outputs = [gmid._printed(text, node) for node in ("v(outp)", "v(outn)")]
+        except gmid.TableError as error:
+            raise DesignError(f"saturation at {name}: {error}") from None
+        # An operating point with the outputs away from vcm is not the unity-feedback state (or did not
+        # converge), so its margins would mean nothing.
+        if not all(abs(output - load["vcm"]) <= OUTPUT_WINDOW_V for output in outputs):
+            raise DesignError(f"saturation at {name}: the operating point has the outputs at {outputs[0]:.3f} V and "
+                              f"{outputs[1]:.3f} V, more than {OUTPUT_WINDOW_V:g} V from vcm")
+        return name, read_margins(text, devices)
+
+    jobs = max(1, min(len(designer.points), len(os.sched_getaffinity(0))))
+    with ThreadPoolExecutor(jobs) as pool:
+        return dict(pool.map(measure, designer.points))
 
 
 def _toml_value(value):
@@ -545,10 +677,13 @@ def write(design, result, path, command):
     """design.toml: a complete sizes file with the predicted figures, written whole or not at all."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    body = {**design, "predicted": result["predicted"], "cc_half": result["cc_half"]}
+    saturated = {point: {device: round(margin, 1) for device, margin in found.items()}
+                 for point, found in result["saturation"].items()}
+    body = {**design, "predicted": result["predicted"], "cc_half": result["cc_half"], "saturation": saturated}
     text = "\n".join([f"# Generated by `{command}`; do not edit.",
                       "# Sizes solved from the targets with the gm/ID tables, then the predicted figures at every",
-                      "# point and the margins with the Ahuja capacitors halved.", "", *_toml_tables(body)])
+                      "# point, the margins with the Ahuja capacitors halved, and vds - vdss in mV of every device",
+                      "# in saturation from an ngspice operating point of the netlist.", "", *_toml_tables(body)])
     if result["misses"]:
         text += "\n# Targets the prediction misses:\n" + "".join(f"# {miss}\n" for miss in result["misses"])
     partial = path.with_suffix(".partial")

@@ -1,5 +1,6 @@
 """gm/ID tables of sg13_hv_nmos and sg13_hv_pmos from ngspice sweeps."""
 
+import bisect
 import math
 import os
 import shutil
@@ -209,10 +210,9 @@ class Table:
         return cls(device, meta[1], str(data["process"]), meta[2], columns, noise)
 
     def _place(self, axis, value, name, logarithmic=False):
-        axis = np.asarray(axis, float)
         if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
             raise TableError(f"{self.device} {name} = {value:g} lies off the table ({axis[0]:g} to {axis[-1]:g})")
-        index = int(np.clip(np.searchsorted(axis, value) - 1, 0, len(axis) - 2))
+        index = min(max(bisect.bisect_left(axis, value) - 1, 0), len(axis) - 2)
         low, high = axis[index], axis[index + 1]
         if logarithmic:
             low, high, value = math.log(low), math.log(high), math.log(value)

@@ -74,7 +74,10 @@ CUT_ENCLOSURE = 0.06
 # own that meets the rest of its supply only at the pin. Sharing wire with the bias mirrors would move
 # their sources and close a second common-mode loop around the CMFB.
 SUPPLY_BRANCHES = {"XOP": "output", "XON": "output", "XKP": "output", "XKN": "output", "XGP": "output",
-                   "XGN": "output", "XE0": "error", "XE3": "error", "XE4": "error"}
+                   "XGN": "output", "XE0": "error", "XE5": "error", "XE3": "error", "XE4": "error", "XB8": "clamp"}
+
+# Branches that carry no current at the operating point are drawn as signal wires.
+QUIET_BRANCHES = ("quiet", "clamp")
 
 INPUTS = {"inp", "inn", "vcm", "ibias", "cmfb_in"}
 OUTPUTS = {"outp", "outn", "cmfb_out"}
@@ -142,7 +145,7 @@ def mirror_net(net):
 
 
 DEVICE_PAIRS = {"XIP": "XIN", "XSP": "XSN", "XCP": "XCN", "XPCP": "XPCN", "XLP": "XLN", "XFP": "XFN", "XOP": "XON",
-                "XKP": "XKN", "XNP": "XNN", "XRP": "XRN", "XGP": "XGN", "XE1": "XE2", "XE3": "XE4"}
+                "XKP": "XKN", "XNP": "XNN", "XRP": "XRN", "XGP": "XGN", "XE0": "XE5", "XE1": "XE2", "XE3": "XE4"}
 DEVICE_PAIRS |= {n: p for p, n in DEVICE_PAIRS.items()}
 
 
@@ -353,8 +356,8 @@ def pair_rows(devices):
 class Resistors:
     """Straight rppd segments stacked as a serpentine and joined in Metal1, both ends at the inner side."""
 
-    def __init__(self, devices, names, left):
-        self.segments = chain_of(devices, names)
+    def __init__(self, devices, names, left, start=None):
+        self.segments = chain_of(devices, names, start)
         self.left = left
         first = devices[names[0]]
         self.params = {"w": micron(first.params["w"]), "l": micron(first.params["l"])}
@@ -391,10 +394,10 @@ class Resistors:
         return [Terminal(self.segments[0][1], head, y + middle, False), Terminal(self.segments[-1][2], head, top, True)]
 
 
-def chain_of(devices, names):
-    """(name, first net, second net) in series order, starting at the end that is not shared by both sides."""
+def chain_of(devices, names, start=None):
+    """(name, first net, second net) in series order, from start or else from the end that is not shared by both sides."""
     ends = [net for name in names for net in devices[name].nets[:2]]
-    net = next(net for net in ends if ends.count(net) == 1 and mirror_net(net) != net)
+    net = start or next(net for net in ends if ends.count(net) == 1 and mirror_net(net) != net)
     ordered, left = [], set(names)
     while left:
         name = min(name for name in left if net in devices[name].nets[:2])
@@ -573,17 +576,23 @@ def floorplan(devices, canvas):
         return [Row(chain(left), tap), Row(chain(mirrored(devices, left)), tap)]
 
     rows = halves(spread(devices, "XKP", "XSP"), "ptap1")
-    tail = of("XB1") + some("XE0", True) + some("XT", True) + of("XB0") + some("XT", False) + some("XE0", False) + of("XB3")
+    tail = of("XB1") + of("XE0") + some("XT", True) + of("XB0") + some("XT", False) + of("XE5") + of("XB3")
     rows.append(Row(chain(tail), "ptap1"))
     rows += halves(of("XGP", "XRP"), "ptap1")
-    rows.append(Row(chain(of("XCP", "XNP", "XB6", "XB7", "XE1", "XE2", "XNN", "XCN")), "ptap1"))
+
+    # the error pair's degeneration string, one half on each side of the cascode row
+    string = chain_of(devices, [name for name in devices if name.startswith("XRE")], "etail")
+    half = len(string) // 2
+    cascodes = chain(of("XCP", "XNP", "XB6", "XB7", "XE1", "XE2", "XNN", "XCN"))
+    rows.append(Row([Resistors(devices, [name for name, *_ in string[:half]], True, "etail"), *cascodes,
+                     Resistors(devices, [name for name, *_ in string[half:]], False, string[half][1])], "ptap1"))
     pair = [Row(chain(pattern), cell="input_pair") for pattern in pair_rows(devices)]
     rows += pair
-    pmos = [Row(chain(of("XPCP", "XOP", "XE3", "XB2", "XB4", "XB5", "XE4", "XON", "XPCN")))]
+    pmos = [Row(chain(of("XPCP", "XOP", "XE3", "XB2", "XB4", "XB8", "XB5", "XE4", "XON", "XPCN")))]
     pmos += halves(spread(devices, "XFP", "XLP"), None)
     rows += pmos
 
-    resistors = split_sides(devices, sorted(name for name in devices if devices[name].model == "rppd"))
+    resistors = split_sides(devices, sorted(name for name in devices if devices[name].model == "rppd" and not name.startswith("XRE")))
     rows.append(Row([Resistors(devices, resistors[0], True), Resistors(devices, resistors[1], False)]))
     capacitors = split_sides(devices, sorted(device.name for device in caps))
     rows.append(Row([Capacitors(devices, capacitors[0], True), Capacitors(devices, capacitors[1], False)]))
@@ -643,8 +652,12 @@ def collect(terminals, fixed, ports):
     return {name: net for name, net in nets.items() if len(net.stubs) + bool(net.fixed) > 1 or name in ports}
 
 
+def quiet(name):
+    return name.partition(".")[2] in QUIET_BRANCHES
+
+
 def slots_of(name):
-    return SUPPLY_SLOTS if supply_of(name) and not name.endswith(".quiet") else 1
+    return SUPPLY_SLOTS if supply_of(name) and not quiet(name) else 1
 
 
 def trunk_width(name):
@@ -689,10 +702,10 @@ def plan_routes(nets, ports):
         stars[supply] = max(bands) + 1 if upward else min(bands) - 1
     offset = SUPPLY_TRUNK + SUPPLY_SPACE
     supplies = [net for net in nets.values() if supply_of(net.name)]
-    for net in sorted(supplies, key=lambda net: net.name.endswith(".quiet")):
+    for net in sorted(supplies, key=lambda net: quiet(net.name)):
         supply = supply_of(net.name)
         low, high = min(net.bands | {stars[supply]}), max(net.bands | {stars[supply]})
-        if net.name.endswith(".quiet"):
+        if quiet(net.name):
             take(net, round(statistics.median(stub.x for _, stub in net.stubs) / TRUNK_PITCH), low, high)
             continue
         net.trunk = {"output": -offset, "error": offset}.get(net.name.partition(".")[2], 0.0)

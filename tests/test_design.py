@@ -1,9 +1,10 @@
+import re
 import shutil
 from pathlib import Path
 
 import pytest
 
-from opsizer import cli, design
+from opsizer import cli, design, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGETS = ROOT / "designs" / "opamp1.toml"
@@ -90,3 +91,83 @@ def test_committed_sizes_meet_their_prediction():
 def test_grid_search(threshold, found):
     result = design._bisect(1.0, 5.0, lambda value: value >= threshold - 1e-9, 0.04)
     assert result == (found if found is None else pytest.approx(found))
+
+
+def test_saturation_target_looser_than_floor_fails(tmp_path):
+    loose = tmp_path / "opamp1.toml"
+    loose.write_text(TARGETS.read_text().replace("saturation_margin_mv = 100.0", "saturation_margin_mv = 99.9"))
+    with pytest.raises(design.DesignError, match="saturation_margin_mv = 99.9 is looser than the floor"):
+        design.load_targets(loose, LIMITS)
+    loose.write_text(TARGETS.read_text().replace("saturation_margin_mv = 100.0\n", ""))
+    with pytest.raises(design.DesignError, match="no target saturation_margin_mv"):
+        design.load_targets(loose, LIMITS)
+
+
+def test_saturation_target_at_floor_is_taken():
+    spec, _, _ = design.load_targets(TARGETS, LIMITS)
+    assert spec["targets"]["saturation_margin_mv"] == design.SATURATION_FLOOR_MV
+
+
+@pytest.mark.parametrize("margin, missed", [(100.1, False), (100.0, False), (99.9, True), (float("nan"), True)])
+def test_saturation_bound(margin, missed):
+    misses = design.saturation_misses({"ss_85": {"XT": 300.0, "XE0": margin}, "tt_27": {"XE0": 250.0}}, 100.0)
+    assert [miss[:2] for miss in misses] == ([("ss_85", "XE0")] if missed else [])
+
+
+@pytest.mark.parametrize("first, second", [(40.0, 90.0), (90.0, 40.0)])
+def test_saturation_smallest_miss_first(first, second):
+    misses = design.saturation_misses({"ss_85": {"XE0": first}, "ss_27": {"XE5": second}}, 100.0)
+    worst = ("ss_85", "XE0", first) if first < second else ("ss_27", "XE5", second)
+    assert len(misses) == 2 and misses[0] == worst
+
+
+@pytest.mark.parametrize("first, second", [(140.0, 160.0), (160.0, 140.0)])
+def test_smallest_margin_per_point(first, second):
+    smallest = design.smallest_margins({"ff_0": {"XLP": first, "XE0": second}, "ss_85": {"XE0": 286.0}})
+    assert smallest["ff_0"] == (("XLP", first) if first < second else ("XE0", second))
+    assert smallest["ss_85"] == ("XE0", 286.0)
+
+
+def printed(values):
+    return "\n".join(f"@n.xdut.{name.lower()}.nsg13_hv_{kind}mos[{quantity}] = {value:e}"
+                     for name, kind, vds, vdss in values for quantity, value in (("vds", vds), ("vdss", vdss)))
+
+
+def test_margins_read_from_ngspice():
+    text = "v(outp) = 1.655e+00\n" + printed([("XE0", "n", 0.3094, 0.2916), ("XE4", "p", 1.061, 0.3036)])
+    margins = design.read_margins(text, [("XE0", "sg13_hv_nmos"), ("XE4", "sg13_hv_pmos")])
+    assert margins == {"XE0": pytest.approx(17.8), "XE4": pytest.approx(757.4)}
+
+
+def test_device_missing_from_ngspice_fails():
+    text = printed([("XE0", "n", 0.7, 0.3)])
+    with pytest.raises(design.DesignError, match="no vds and vdss of XE5"):
+        design.read_margins(text, [("XE0", "sg13_hv_nmos"), ("XE5", "sg13_hv_nmos")])
+    with pytest.raises(design.DesignError, match="no vds and vdss of XE0"):
+        design.read_margins(text.split("\n")[0], [("XE0", "sg13_hv_nmos")])
+
+
+@pytest.mark.parametrize("line", ["@n.xdut.xe0.nsg13_hv_nmos[vdss] = 2.9e-0x1", "@n.xdut.xe0.nsg13_hv_nmos[vdss] =",
+                                  "@n.xdut.xe0.nsg13_hv_nmos[vdss] = nan", "@n.xdut.xe0.nsg13_hv_nmos[vdss] 2.9e-01"])
+def test_garbled_ngspice_line_fails(line):
+    text = printed([("XE0", "n", 0.7, 0.3)]) + "\n" + line
+    with pytest.raises(design.DesignError, match="unreadable ngspice line"):
+        design.read_margins(text, [("XE0", "sg13_hv_nmos")])
+
+
+def test_saturated_devices_leave_out_the_triode_pair():
+    devices = dict(design.saturated_devices(netlist.render(TARGETS)))
+    assert "XRP" not in devices and "XRN" not in devices
+    assert devices["XE5"] == "sg13_hv_nmos" and devices["XE4"] == "sg13_hv_pmos"
+    assert len(devices) == 36
+
+
+def test_design_with_old_error_pair_is_refused(tmp_path, capsys):
+    text = TARGETS.read_text()
+    start = text.index("w = ", text.index("[device.error_pair]"))
+    old = tmp_path / "opamp1.toml"
+    old.write_text(text[:start] + "w = 1.0" + text[text.index("\n", start):])
+    out = tmp_path / "design.toml"
+    assert run(old, TABLES, out) == 1
+    assert re.search(r"vds - vdss below the target of 100 mV: XE0 [\d.]+ mV at ss_85", capsys.readouterr().err)
+    assert not list(tmp_path.glob("design*"))
