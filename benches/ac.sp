@@ -13,12 +13,18 @@ Cfn fbn 0 1k
 Ep inp fbn vd 0 0.5
 En inn fbp vd 0 -0.5
 Clp outp 0 5p
-.nodeset v(outp)={vcm} v(outn)={vcm} v(cmfb)=2.2
 Cln outn 0 5p
 Eod vod 0 outp outn 1
+.nodeset v(outp)={vcm} v(outn)={vcm} v(inp)={vcm} v(inn)={vcm} v(cmfb)=2.27
+.include $ROOT/benches/opamp1.nodeset
 .save v(vod)
-.ac dec 20 1m 1G
-.meas ac dc_gain_db find vdb(vod) at=1m
-.meas ac ugb when vdb(vod)=0
-.meas ac ugb_mhz param='ugb/1e6'
+.control
+ac lin 1 1m 1m
+let dc_gain_db = vdb(vod)
+print dc_gain_db
+ac dec 20 10k 1g
+meas ac ugb when vdb(vod)=0
+let ugb_mhz = ugb / 1e6
+print ugb_mhz
+.endc
 .end

@@ -15,7 +15,8 @@ Cfp inn 0 1k
 Cfn inp 0 1k
 Clp outp 0 5p
 Cln outn 0 5p
-.nodeset v(outp)={vcm} v(outn)={vcm}
+.nodeset v(outp)={vcm} v(outn)={vcm} v(inp)={vcm} v(inn)={vcm} v(cmfb_out)=2.27 v(cmfb_in)=2.27
+.include $ROOT/benches/opamp1.nodeset
 
 * loop probe, error amplifier output to the load gates
 Vx x cmfb_out 0
@@ -28,7 +29,7 @@ set wr_singlescale
 set wr_vecnames
 
 * voltage injection
-ac dec 50 10m 10g
+ac dec 20 10m 1g
 let vx = v(x)
 let vy = v(cmfb_in)
 wrdata cmloop_vinj.dat vx vy
@@ -36,7 +37,7 @@ wrdata cmloop_vinj.dat vx vy
 * current injection
 alter @Vi[acmag] = 0
 alter @Ii[acmag] = 1
-ac dec 50 10m 10g
+ac dec 20 10m 1g
 let ix = i(Vx)
 let iy = -i(Vi)
 wrdata cmloop_iinj.dat ix iy

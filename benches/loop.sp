@@ -7,8 +7,8 @@ Ib vdd ibias 2u
 Xdut inp inn outp outn vcm ibias cmfb cmfb vdd 0 opamp1
 Clp outp 0 5p
 Cln outn 0 5p
-.nodeset v(outp)={vcm} v(outn)={vcm} v(cmfb)=2.2
-.nodeset v(xdut.o1p)=2.2 v(xdut.o1n)=2.2 v(xdut.xp)=1.37 v(xdut.xn)=1.37 v(xdut.tail)=0.81
+.nodeset v(outp)={vcm} v(outn)={vcm} v(inp)={vcm} v(inn)={vcm} v(cmfb)=2.27
+.include $ROOT/benches/opamp1.nodeset
 
 * loop probe, outp to inn and outn to inp
 Vxp xp outp 0
@@ -24,7 +24,7 @@ set wr_singlescale
 set wr_vecnames
 
 * voltage injection
-ac dec 50 10m 10g
+ac dec 20 10m 1g
 let vx = v(xp) - v(xn)
 let vy = v(inn) - v(inp)
 wrdata loop_vinj.dat vx vy
@@ -34,7 +34,7 @@ alter @Vp[acmag] = 0
 alter @Vn[acmag] = 0
 alter @Ip[acmag] = 0.5
 alter @In[acmag] = 0.5
-ac dec 50 10m 10g
+ac dec 20 10m 1g
 let ix = i(Vxp) - i(Vxn)
 let iy = i(Vn) - i(Vp)
 wrdata loop_iinj.dat ix iy

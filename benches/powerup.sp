@@ -8,18 +8,20 @@ Cib ibias 0 1p
 Xdut outn outp outp outn vcm ibias cmfb cmfb vdd 0 opamp1
 Clp outp 0 5p
 Cln outn 0 5p
-* kick: pull outp towards vdd and outn towards ground through 10 kOhm between 40 and 60 us
-Vkick kick 0 pwl(0 0 40u 0 41u 1 60u 1 61u 0)
+* kick: pull outp towards vdd and outn towards ground through 10 kOhm between 20 and 30 us
+Vkick kick 0 pwl(0 0 20u 0 21u 1 30u 1 31u 0)
 * behavioural conductances, because ngspice's hysteretic switch stalls the time step here
 Bkp outp vdd I = v(kick) * (v(outp) - v(vdd)) / 10k
 Bkn outn 0 I = v(kick) * v(outn) / 10k
-.option method=gear
+* At the default reltol ngspice stops with a time step too small just after the kick is released,
+* although the outputs settle within 3 us.
+.option method=gear reltol=1e-4
 .save v(outp) v(outn)
-.tran 0.1u 150u uic
-.meas tran cm_ramp_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=38u
-.meas tran od_ramp_mv find par('(v(outp)-v(outn))*1000') at=38u
-.meas tran od_kick_mv find par('(v(outp)-v(outn))*1000') at=59u
-.meas tran top_kick_v max v(outp) from=41u to=60u
-.meas tran cm_end_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=150u
-.meas tran od_end_mv max par('abs(v(outp)-v(outn))*1000') from=140u to=150u
+.tran 0.5u 60u uic
+.meas tran cm_ramp_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=19u
+.meas tran od_ramp_mv find par('(v(outp)-v(outn))*1000') at=19u
+.meas tran od_kick_mv find par('(v(outp)-v(outn))*1000') at=29u
+.meas tran top_kick_v max v(outp) from=21u to=30u
+.meas tran cm_end_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=60u
+.meas tran od_end_mv max par('abs(v(outp)-v(outn))*1000') from=50u to=60u
 .end

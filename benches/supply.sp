@@ -8,8 +8,9 @@ Xdut inp inn outp outn vcm ibias cmfb cmfb vdd 0 opamp1
 Rfp outp inn 1G
 Rfn outn inp 1G
 Clp outp 0 5p
-.nodeset v(outp)={vcm} v(outn)={vcm} v(cmfb)=2.2
 Cln outn 0 5p
+.nodeset v(outp)={vcm} v(outn)={vcm} v(inp)={vcm} v(inn)={vcm} v(cmfb)=2.27
+.include $ROOT/benches/opamp1.nodeset
 .control
 op
 let idd_ua = -i(Vdd) * 1e6

@@ -28,7 +28,7 @@ class AgreementError(Exception):
 
 def _deck(bench, netlist, corner="tt", temp=27):
     models = gmid._models() / "models"
-    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
     head = [title, f".lib {models}/cornerMOShv.lib mos_{corner}", f".lib {models}/cornerRES.lib res_typ",
             f".lib {models}/cornerCAP.lib cap_typ", f".temp {temp}", f".include {Path(netlist).resolve()}"]
     return "\n".join(head) + "\n" + body

@@ -273,7 +273,7 @@ def test_bench_agrees_with_hand_calculation(tmp_path, bench):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     (tmp_path / "ideal.spice").write_text(IDEAL_CELL.format(**IDEAL))
-    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
     (tmp_path / f"{bench}.sp").write_text(f"{title}\n.include ideal.spice\n{body}")
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=tmp_path, capture_output=True, text=True,

@@ -1,0 +1,33 @@
+* opamp1 slow power-up in unity feedback: 1 ms supply ramp with ibias and vcm present from the start
+.param vdd=3.3 vcm=1.65
+Vdd vdd 0 pwl(0 0 1m {vdd})
+Vcm vcm 0 {vcm}
+
+* reference held at its own supply
+* An ideal 2 uA source from vdd would keep driving ibias while vdd is near 0 V, which the
+* reference mirror cannot do, so it hangs from a separate supply that is up from the start.
+Vref vref 0 {vdd}
+Ib vref ibias 2u
+
+Xdut outn outp outp outn vcm ibias cmfb cmfb vdd 0 opamp1
+Clp outp 0 5p
+Cln outn 0 5p
+
+* differential kicks
+* The schematic is exactly symmetric and would carry no differential signal, so 20 nA
+* pulses of 100 ns are pushed into outp and pulled out of outn every 25 us from 475 us to 1 ms (vdd 1.57 to 3.3 V).
+Ikick outn outp pulse(0 20n 475u 10n 10n 100n 25u 22)
+
+* At the default reltol ngspice stops with a time step too small inside an oscillation of
+* the outputs, so the figure of a failing run would be lost.
+.option method=gear reltol=1e-4
+.tran 10u 1.1m uic
+* A max over a window past the end of a run reads 0 in ngspice, so every figure uses
+* cm_end_mv, which fails when the run stops early.
+.meas tran cm_end_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=1.095m
+* vdd passes 1.5 V at 455 us
+.meas tran od_ramp_peak max par('abs(v(outp)-v(outn))*1000') from=455u to=1m
+.meas tran od_end_peak max par('abs(v(outp)-v(outn))*1000') from=1.05m to=1.095m
+.meas tran od_ramp_mv param='od_ramp_peak + 0 * cm_end_mv'
+.meas tran od_end_mv param='od_end_peak + 0 * cm_end_mv'
+.end

@@ -4,6 +4,17 @@ This repository holds the loop-filter opamps of a third-order incremental delta-
 
 opsizer is the Python package that sizes the opamp and turns its sizes file into views. Its steps are separate commands, each writing one file that the next reads: gm/ID tables of both devices from ngspice sweeps (`opsizer gmid`), sizes solved from the targets of designs/opamp1.toml with predicted figures (`opsizer design`), the schematic netlist from a jinja2 template (`opsizer netlist`), and the layout with its LEF abstract from klayout.db and the kit's SG13_dev PCells (`opsizer layout`). It also checks the guard ring of the input pair (`opsizer guardring`).
 
+## Quick start
+
+```
+make test        # gm/ID tables, design step, views, unit tests, then signoff run signoff/opamp1.toml
+make             # the views of opamp1 and the sign-off alone
+```
+
+`.ci/run` does the same on a clean clone after it has installed what is missing. The last line of the sign-off is its verdict.
+
+opsizer runs from the repository's root as `python3 -m opsizer STEP ...` (for example `python3 -m opsizer netlist designs/opamp1.sizes.toml build/cells/opamp1.spice`), or as `opsizer STEP ...` after `pip install .`. `python3 -m opsizer --help` lists the steps.
+
 ## Commands
 
 | Command | What it does |
@@ -14,6 +25,7 @@ opsizer is the Python package that sizes the opamp and turns its sizes file into
 | `make promote-design` | hand target: makes the design step's result the committed sizes, designs/opamp1.sizes.toml |
 | `make rtl` | the Icarus testbenches of the control logic and the filter (also part of `make test`) |
 | `make promote` | hand target: copies the built netlist and LEF over cells/opamp1.spice and lef/opamp1.lef |
+| `make input-range` | the input common-mode range of the schematic at the nine points (benches/input_range.sp) |
 
 `signoff` is the sign-off command installed on the machine. It judges DRC, LVS, extraction, the LEF, every specification row of signoff/opamp1.limits.toml after extraction at every corner, the committed views and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which holds every figure not yet met and every part not yet built.
 
