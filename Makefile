@@ -50,20 +50,25 @@ promote: views
 promote-design: design
 	{ echo "# Promoted by make promote-design from build/opamp1/design.toml."; cat build/opamp1/design.toml; } > $(SIZES)
 
-# The input common-mode range on the schematic at the nine points, for the sizing notes.
+# The input common-mode range of the schematic at the nine points, for the sizing notes.
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
-input-range: netlist
-	@mkdir -p build/input_range && cp $(MODELS)/.spiceinit benches/opamp1.nodeset build/input_range/
-	@for point in tt:typ:0 tt:typ:27 tt:typ:85 ss:wcs:0 ss:wcs:27 ss:wcs:85 ff:bcs:0 ff:bcs:27 ff:bcs:85; do \
+RANGE_POINTS ?= tt:typ:0 tt:typ:27 tt:typ:85 ss:wcs:0 ss:wcs:27 ss:wcs:85 ff:bcs:0 ff:bcs:27 ff:bcs:85
+RANGE_CELL ?= build/cells/opamp1.spice
+RANGE_DIR ?= build/input_range
+input-range: $(RANGE_CELL)
+	@mkdir -p $(RANGE_DIR) && cp $(MODELS)/.spiceinit benches/opamp1.nodeset $(RANGE_DIR)/
+	@for point in $(RANGE_POINTS); do \
 	  set -- $$(echo $$point | tr : ' '); \
 	  { echo "* input range at $$1, $$3 C"; \
 	    echo ".lib $(MODELS)/models/cornerMOShv.lib mos_$$1"; \
 	    echo ".lib $(MODELS)/models/cornerRES.lib res_$$2"; \
 	    echo ".lib $(MODELS)/models/cornerCAP.lib cap_$$2"; \
-	    echo ".temp $$3"; echo ".include ../cells/opamp1.spice"; \
-	    tail -n +2 benches/input_range.sp; } > build/input_range/$$1_$$3.sp; \
-	  (cd build/input_range && ngspice -b $$1_$$3.sp > $$1_$$3.log 2>&1) || { echo "ngspice failed at $$1, $$3 C"; exit 1; }; \
-	  printf '%s %3s C  ' $$1 $$3; grep -E '^(icm_low_v|icm_high_v|output_cm_low_v|output_cm_high_v) ' build/input_range/$$1_$$3.log | tr -s ' ' | tr '\n' ' '; echo; \
+	    echo ".temp $$3"; echo ".include $(abspath $(RANGE_CELL))"; \
+	    tail -n +2 benches/input_range.sp; } > $(RANGE_DIR)/$$1_$$3.sp; \
+	  (cd $(RANGE_DIR) && ngspice -b $$1_$$3.sp > $$1_$$3.log 2>&1) || { echo "ngspice failed at $$1, $$3 C"; exit 1; }; \
+	  found=$$(grep -E '^(icm_low_v|icm_high_v|output_cm_low_v|output_cm_high_v) ' $(RANGE_DIR)/$$1_$$3.log | tr -s ' '); \
+	  [ $$(echo "$$found" | grep -c =) -eq 4 ] || { echo "no input range at $$1, $$3 C, see $(RANGE_DIR)/$$1_$$3.log"; exit 1; }; \
+	  echo "$$1 $$3 C " $$found; \
 	done
 
 clean:

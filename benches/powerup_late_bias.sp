@@ -9,6 +9,8 @@ Vcm vcm 0 {vcm}
 * then ramps to 2 uA in 1 us.
 Vref vref 0 {vdd}
 Ib vref ibias pwl(0 0 20u 0 21u 2u)
+* the reference line's own capacitance
+Cib ibias 0 1p
 
 Xdut outn outp outp outn vcm ibias cmfb cmfb vdd 0 opamp1
 Clp outp 0 5p
@@ -21,8 +23,11 @@ Ikick outn outp pulse(0 20n 30u 10n 10n 100n 10u 4)
 
 * At the default reltol ngspice stops with a time step too small inside an oscillation of
 * the outputs, so the figure of a failing run would be lost.
-.option method=gear reltol=1e-4
-.tran 0.5u 80u uic
+* While the supply was below about 1.2 V, Newton's method diverged in the error amplifier's rppd
+* string at some points and the run stopped with a time step too small. 1 TOhm from every node to
+* ground keeps it converging.
+.option method=gear reltol=1e-4 rshunt=1e12
+.tran 0.2u 80u
 * A max over a window past the end of a run reads 0 in ngspice, so every figure uses
 * cm_end_mv, which fails when the run stops early.
 .meas tran cm_end_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=79.5u

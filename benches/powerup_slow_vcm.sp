@@ -8,6 +8,8 @@ Vcm vcm 0 pwl(0 0 1m {vcm})
 * reference mirror cannot do, so it hangs from a separate supply that is up from the start.
 Vref vref 0 {vdd}
 Ib vref ibias 2u
+* the reference line's own capacitance
+Cib ibias 0 1p
 
 Xdut outn outp outp outn vcm ibias cmfb cmfb vdd 0 opamp1
 Clp outp 0 5p
@@ -20,8 +22,11 @@ Ikick outn outp pulse(0 20n 475u 10n 10n 100n 25u 22)
 
 * At the default reltol ngspice stops with a time step too small inside an oscillation of
 * the outputs, so the figure of a failing run would be lost.
-.option method=gear reltol=1e-4
-.tran 10u 1.1m uic
+* While the supply was below about 1.2 V, Newton's method diverged in the error amplifier's rppd
+* string at some points and the run stopped with a time step too small. 1 TOhm from every node to
+* ground keeps it converging.
+.option method=gear reltol=1e-4 rshunt=1e12
+.tran 2u 1.1m
 * A max over a window past the end of a run reads 0 in ngspice, so every figure uses
 * cm_end_mv, which fails when the run stops early.
 .meas tran cm_end_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=1.095m

@@ -5,6 +5,7 @@ import os
 import re
 import statistics
 import sys
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -158,7 +159,17 @@ def pcell_library():
     for folder in (root, root / "pycell4klayout-api/source/python"):
         if str(folder) not in sys.path:
             sys.path.append(str(folder))
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit's library writes each preprocessed module to the temp folder under a fixed name and
+    # deletes it after loading, so two layouts built at once race on that file. Each load gets a
+    # temp folder of its own.
+    saved = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="sg13g2-pcells-") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = saved
     return db.Library.library_by_name("SG13_dev")
 
 

@@ -91,10 +91,10 @@ def test_common_mode_reads_offset_from_vcm(bench, offset, tmp_path):
     assert figures["cm_end_mv"] == pytest.approx(offset * 1000, abs=0.01)
 
 
-@pytest.mark.parametrize("bench, run, short", [("powerup_slow", ".tran 10u 1.1m uic", ".tran 10u 1.09m uic"),
-                                               ("powerup_slow_vcm", ".tran 10u 1.1m uic", ".tran 10u 0.9m uic"),
-                                               ("powerup_fast", ".tran 0.5u 60u uic", ".tran 0.5u 59u uic"),
-                                               ("powerup_late_bias", ".tran 0.5u 80u uic", ".tran 0.5u 79u uic")])
+@pytest.mark.parametrize("bench, run, short", [("powerup_slow", ".tran 2u 1.1m", ".tran 2u 1.09m"),
+                                               ("powerup_slow_vcm", ".tran 2u 1.1m", ".tran 2u 0.9m"),
+                                               ("powerup_fast", ".tran 0.2u 60u", ".tran 0.2u 59u"),
+                                               ("powerup_late_bias", ".tran 0.2u 80u", ".tran 0.2u 79u")])
 def test_run_that_stops_early_prints_no_figures(bench, run, short, tmp_path):
     figures, log = run_bench(bench, tmp_path, standin(), replace=[(run, short)])
     assert not {"od_ramp_mv", "od_end_mv", "cm_end_mv"} & set(figures)
