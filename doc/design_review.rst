@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The findings below come from "Design review of the opamp1 plan", which was written before any design work. This table keeps each finding with the fix in our design and the test or run that covers it. A finding marked open has its fix in the plan but not yet a test that shows it.
+These failing cases were found before any design work, by reading the specification and the intended circuit of opamp1. The table keeps each case with the fix in our design and the test or run that covers it. A case marked open has a fix on paper but not yet a test that shows it.
 
 .. list-table::
    :header-rows: 1
@@ -68,7 +68,7 @@ Smaller points from the same review: the transistor-level offset check samples a
 Second review
 -------------
 
-A second reading of the plan and the specification found two cases in the switched-capacitor control. The first concerns the transistor-level integrator run, which is not built yet, so it is kept as a rule for that run and as a row of signoff/pending. The second is met by the control logic.
+A second reading, before the switched-capacitor work, found two cases in the control. The first concerns the transistor-level integrator run, which is not built yet, so it is kept as a rule for that run and as a row of signoff/pending. The second is met by the control logic.
 
 .. list-table::
    :header-rows: 1
@@ -81,8 +81,46 @@ A second reading of the plan and the specification found two cases in the switch
    * - 2.1
      - The transistor-level integrator run applies only an opamp offset. If invswap swaps the opamp terminals but does not exchange Ad and Bd, the input charge also changes sign with INV and cancels at periods 8, 16, 24 and 32 together with the offset, so the converter loses its input and the check still passes. A wrong capacitor role in rotate3 (a gain other than 2/3) is just as invisible.
      - The integrator run also applies a 100 mV DC input, and checks that every period's step, less the offset part, has one sign and the 2/3 gain, for both INV states and all three rotation positions.
-     - not built yet (adc:sim:integrator1:dc_input)
+     - not built yet (integrator1:* in signoff/pending, judged by the input_step row of the integrator1 limits)
    * - 2.2
      - A hold counter that changes INV on the edge that ends phase B lets invswap exchange Ad and Bd while the input capacitor is still connected, which integrates up to 2 x C x Vin of wrong charge at each of the 23 INV changes of a conversion (S3, L0 = 64, N = 2048). Each module passes its own test.
      - INV changes only while A, B, Ad and Bd are all low. A joint RTL bench of fractal, phases and invswap asserts this at every INV change.
      - fixed: phases gives a step strobe inside the all-low gap and fractal moves only on it. rtl/tb/control_tb.v asserts the gap at every INV change over two conversions (S3, L0 = 64, N = 2048), and fails with either planted fault (tests/faults/inv_clock_rising.patch, tests/faults/inv_on_b_fall.patch).
+
+The built design
+----------------
+
+These cases were found in the signed-off design, by simulation of the schematic and of the R and C extracted netlist. Each was fixed at its root, and the table names the check that now holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - After R and C extraction the common-mode loop gain read -180 deg at 10 mHz, so cmloop gave no margin at any point. The error amplifier's steered current and the second stage's current flowed through vdd and vss wire shared with the bias diodes, which closed a positive common-mode loop of about 48 dB that the probe does not break.
+     - The layout draws each supply as branches that meet only at the pin: the output stage and the error amplifier on branches of their own, the bias diodes with the devices they feed on the core branch, with 2 um trunks and via arrays.
+     - cmloop bench from 10 mHz up and the cmfb_phase_margin and cmfb_gain_margin rows at nine points after R and C extraction; opsizer.loopgain refuses a loop gain that starts at -180 deg.
+   * - B2
+     - The loop bench reached its operating point only through ngspice's transient fallback, after failed gmin and source stepping, and on the first R and C netlist that fallback failed at tt, 0 C. Its starting guesses covered the signal path but not the bias and error-amplifier nodes. With only some of those added, gmin stepping at ss, 0 C once ended on a false solution with etail above 2 kV.
+     - benches/opamp1.nodeset gives starting guesses for the signal, bias and error-amplifier nodes, and every bench includes it.
+     - the run logs of the sign-off at commit 813d869: no gmin, source or transient stepping in any operating point but the first one of the swing bench at ss and ff and the one at t = 0 of the ramp benches, where vdd is 0 V (dynamic gmin stepping, completed); signoff gave no fallback note.
+   * - B3
+     - The extracted netlist had 28.5 uV of differential output in unity feedback without mismatch, from the same shared supply wire.
+     - the supply branches of B1.
+     - an own run of the extracted netlist at tt, 27 C reads 0.01 uV; not judged by a row.
+   * - B4
+     - The error-amplifier tail XE0 kept 18 mV of vds above vdss at ss, 85 C, because the 1/8 um pair needed about 1.34 V of Vgs.
+     - The pair is 4/8 um with one tail per side and an rppd string between the two sources, which keeps its transconductance and the loop constant K where they were. The design step reports vds - vdss of every device meant to be in saturation at every point and refuses a design below 100 mV.
+     - the design step (tests/test_design.py: values just past and inside the bound in both orders, a missing device, garbled lines, and the old pair refused with exit 1 and no output file).
+   * - B5
+     - With a 1 ms supply ramp the outputs oscillated by up to 0.42 V while vdd passed 1.7 to 2.5 V, and runs stopped with a time step too small near ibias. vcn stayed within 0.23 V of vdd while XB5 could not feed its diodes, so the nMOS cascodes were in triode and both loops lost their margin.
+     - XB8 holds vcn within one pMOS Vsg of vcp while the supply ramps and is off at 3.3 V.
+     - the powerup_slow and powerup_slow_vcm benches at nine points, powerup_fast and powerup_late_bias at three, and their own rows in signoff/opamp1.toml.
+   * - B6
+     - The input common-mode range was not written down.
+     - not a fault: the sizing notes give it from ``make input-range``.
+     - tests/test_input_range.py compares the edges at tt, 27 C with a hand estimate from the operating point.

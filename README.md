@@ -40,7 +40,7 @@ The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `
 | designs/opamp1.toml | the design targets (the locked limits with margins) and the choices the design step keeps fixed |
 | designs/opamp1.sizes.toml | every device size, branch current, Cc and resistor of opamp1 with the predicted figures, read by both the netlist and the layout |
 | opsizer/ | the sizing tool (netlist template, layout generator, guard-ring check, loop-gain arithmetic) |
-| benches/ | ngspice testbenches that signoff runs on the extracted netlist |
+| benches/ | ngspice testbenches that signoff runs on the extracted netlist, their shared starting guesses (opamp1.nodeset), and input_range.sp, which `make input-range` runs on the schematic |
 | rtl/ | the control logic (fractal, phases, rotate3, invswap) and the triple sum and sinc4 filter, with Icarus testbenches in rtl/tb/ |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | cells/, lef/ | committed views, copies of the built ones made by `make promote` |
