@@ -34,6 +34,7 @@ TARGET_ROWS = {
     "supply_current_ua": ("supply_current", "max"),
 }
 SATURATION_FLOOR_MV = 100.0
+NODESETS = Path(__file__).resolve().parents[1] / "benches" / "opamp1.nodeset"
 TRIODE_DEVICES = ("XRP", "XRN")
 OUTPUT_WINDOW_V = 0.1
 FIGURES = ("dc_gain_db", "ugb_mhz", "pm_deg", "gm_db", "cmfb_pm_deg", "cmfb_gm_db", "vn_100k", "idd_ua")
@@ -566,9 +567,11 @@ def saturation_deck(cell, point, devices, load, ibias):
         "Xdut inp inn outp outn vcm ibias cmfb cmfb vdd 0 opamp1",
         "Rfp outp inn 1G", "Rfn outn inp 1G",
         f"Clp outp 0 {load['capacitance_pf']:g}p", f"Cln outn 0 {load['capacitance_pf']:g}p",
-        # The inputs are set as well, because without them ngspice can fall back to a transient op that
-        # stops with the inputs still charging through the 1 GOhm.
-        f".nodeset v(outp)={vcm:g} v(outn)={vcm:g} v(inp)={vcm:g} v(inn)={vcm:g} v(cmfb)=2.2",
+        # The benches' starting guesses as well: in unity feedback the amplifier has a second state with
+        # both outputs near 1 V, where the input common mode starves the tail, and with fewer guesses
+        # ngspice's transient fallback ends there at ss, 0 C.
+        f".nodeset v(outp)={vcm:g} v(outn)={vcm:g} v(inp)={vcm:g} v(inn)={vcm:g} v(cmfb)=2.27",
+        f".include {NODESETS}",
         ".control", "set num_threads=1", "op", "print v(outp) v(outn)", *probes, ".endc", ".end", ""])
 
 
