@@ -3,7 +3,7 @@ SIZES := designs/opamp1.sizes.toml
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views gmid design netlist layout rtl signoff test unit promote promote-design input-range clean
+.PHONY: all views gmid design netlist layout rtl signoff test unit matching promote promote-design input-range clean
 
 all: views signoff
 
@@ -27,7 +27,7 @@ build/cells/opamp1.spice: $(SIZES) opsizer/templates/opamp1.spice.j2 opsizer/net
 
 layout: build/gds/opamp1.gds
 
-build/gds/opamp1.gds: $(SIZES) $(wildcard opsizer/*.py) opsizer/templates/opamp1.spice.j2
+build/gds/opamp1.gds: $(SIZES) $(wildcard opsizer/*.py opsizer/layout/*.py) opsizer/templates/opamp1.spice.j2
 	$(PYTHON) -m opsizer layout $(SIZES) $@ build/lef/opamp1.lef
 
 rtl:
@@ -39,7 +39,12 @@ signoff: views
 unit: views design
 	$(PYTHON) -m pytest -q
 
-test: unit signoff
+# Common centroids in the GDS, and equal wiring of the differential nets in the netlist that signoff extracted.
+matching: layout
+	$(PYTHON) -m opsizer placement build/gds/opamp1.gds
+	$(PYTHON) -m opsizer symmetry build/signoff/opamp1/netlists/opamp1.spice
+
+test: unit signoff matching
 
 # Hand target: copies the built views over the committed ones.
 promote: views

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, gmid, guardring, netlist, sizes
+from . import design, gmid, guardring, matching, netlist, sizes
 
 
 def main(argv=None):
@@ -33,6 +33,12 @@ def main(argv=None):
     step = steps.add_parser("guardring", help="check the guard ring around the input pair in a GDS")
     step.add_argument("gds")
 
+    step = steps.add_parser("placement", help="check that each matched device pair of opamp1 has a common centroid in a GDS")
+    step.add_argument("gds")
+
+    step = steps.add_parser("symmetry", help="check the wiring capacitance of opamp1's differential net pairs in an extracted netlist")
+    step.add_argument("netlist")
+
     args = parser.parse_args(argv)
     try:
         if args.step == "gmid":
@@ -54,7 +60,18 @@ def main(argv=None):
         elif args.step == "guardring":
             for line in guardring.report(args.gds):
                 print(line)
-    except (sizes.SizesError, guardring.GuardRingError, gmid.TableError, design.DesignError, OSError) as error:
+        elif args.step in ("placement", "symmetry"):
+            from .layout import opamp1
+            if args.step == "placement":
+                lines, misses = matching.placement(args.gds, opamp1.MATCHED)
+            else:
+                lines, misses = matching.symmetry(args.netlist, opamp1.NET_PAIRS)
+            for line in lines:
+                print(line)
+            if misses:
+                print(f"opsizer {args.step}: {len(misses)} of {len(lines)} pairs miss their bound", file=sys.stderr)
+                return 1
+    except (sizes.SizesError, guardring.GuardRingError, gmid.TableError, design.DesignError, matching.MatchingError, OSError) as error:
         print(f"opsizer {args.step}: {error}", file=sys.stderr)
         return 1
     return 0
