@@ -44,6 +44,10 @@ QUIET = ("quiet", "clamp", "guard")
 SPLIT = {"XSP": 2, "XSN": 2, "XKP": 2, "XKN": 2, "XE0": 2, "XE5": 2, "XNP": 2, "XNN": 2, "XE1": 2, "XE2": 2, "XE3": 2, "XE4": 2,
          "XB0": 2, "XB1": 2, "XB2": 2, "XB3": 2, "XB4": 2, "XB5": 2, "XB6": 2, "XB7": 2}
 
+# High-impedance nodes and the outputs keep an empty trunk column on each side. With the twin trunks
+# of o1p and o1n side by side, their 19 fF of coupling took about 4 deg of phase margin after extraction.
+SPACED = ("o1p", "o1n", "outp", "outn", "xp", "xn", "pp", "pn")
+
 DIRECTIONS = {"inp": "INPUT", "inn": "INPUT", "vcm": "INPUT", "ibias": "INPUT", "cmfb_in": "INPUT",
               "outp": "OUTPUT", "outn": "OUTPUT", "cmfb_out": "OUTPUT"}
 CANOPY_GAP = 2.0
@@ -105,15 +109,33 @@ def branch(device, net, gate=False):
 def plan(devices, canvas):
     """Rows from the bottom up: the input pair, the sinks and the tail, the output sinks and bias, the
     negative conductance, the cascodes, the pMOS block and the sense resistors."""
+    # A pair device with an odd count of fingers is split once more, so that each row holds half.
+    splits = {name: SPLIT.get(name, 1) for name in devices}
+    for name in DEVICE_PAIRS:
+        if name in devices and name not in ("XRP", "XRN") and devices[name].count * splits[name] % 2:
+            splits[name] *= 2
+
     def finger(name):
         device = devices[name]
         drain, gate, source, _ = device.nets
         one = Finger(name, branch(name, gate, gate=True), branch(name, drain), branch(name, source), PCELLS[device.model],
                      device.finger, device.params["l"])
-        return refingered(one, SPLIT[name]) if name in SPLIT else one
+        return refingered(one, splits[name]) if splits[name] > 1 else one
 
     def of(name, count):
         return [finger(name)] * count
+
+    def fingers(name):
+        return devices[name].count * splits[name]
+
+    def half(name):
+        """A pair device's fingers in one of its two rows."""
+        if fingers(name) % 2:
+            raise RuntimeError(f"{name} has {fingers(name)} fingers, which do not split over two facing rows")
+        return of(name, fingers(name) // 2)
+
+    def whole(name):
+        return of(name, fingers(name))
 
     def dummy(like, net):
         """A finger with every terminal on the net of the strip that it shares, which LVS drops as shorted."""
@@ -157,31 +179,32 @@ def plan(devices, canvas):
     # sinks and the input pair's tail
     sinks = dummy("XSP", "vss")
     tail = (devices["XT"].count + 2) // 2
-    rows += facing([sinks] + of("XSP", 5), [sinks] + of("XSN", 5), of("XT", tail), of("XT", devices["XT"].count - tail))
+    rows += facing([sinks] + half("XSP"), [sinks] + half("XSN"), of("XT", tail), of("XT", devices["XT"].count - tail))
 
     # output sinks, error tails and the bias references
     output = dummy("XKP", "vss.output")
-    rows += facing([output] + of("XKP", 3) + of("XE0", 1), [output] + of("XKN", 3) + of("XE5", 1),
-                   of("XB1", 2) + of("XB0", 2) + of("XB3", 2))
+    rows += facing([output] + half("XKP") + half("XE0"), [output] + half("XKN") + half("XE5"),
+                   whole("XB1") + whole("XB0") + whole("XB3"))
 
     # negative conductance and its triode devices
-    rows += facing(of("XGP", 1) + of("XNP", 1), of("XGN", 1) + of("XNN", 1))
+    rows += facing(half("XGP") + half("XNP"), half("XGN") + half("XNN"))
     rows += [Row(chain(of("XRP", 1)), tap="ptap1"), Row(chain(of("XRN", 1)), tap="ptap1", flip=True)]
     placed["XRP"] = placed["XRN"] = 1
 
     # cascodes with the error pair, the vcn diodes and the degeneration string
     string = chain_of(devices, [name for name in devices if name.startswith("XRE")], "etail")
     middle = len(string) // 2
-    rows += facing([dummy("XCP", "xp")] + of("XCP", 4) + of("XE1", 1),
-                   [dummy("XCN", "xn")] + of("XCN", 4) + of("XE2", 1), of("XB6", 2), of("XB7", 2),
+    rows += facing([dummy("XCP", "xp")] + half("XCP") + half("XE1"),
+                   [dummy("XCN", "xn")] + half("XCN") + half("XE2"), whole("XB6"), whole("XB7"),
                    items_left=[Resistors(devices, string[:middle], True)], items_right=[Resistors(devices, string[middle:], False)])
 
-    # pMOS block: loads, cascodes, second stage, error loads and bias
-    loads = dummy("XFP", "vdd")
-    pmos = facing([loads] + of("XFP", 4) + of("XLP", 2), [loads] + of("XFN", 4) + of("XLN", 2), of("XB2", 2), of("XB5", 2), tap=None)
+    # pMOS block: cascodes, second stage, error loads and bias next to the nMOS cascodes, which keeps o1p
+    # and o1n short, then the loads
+    pmos = facing([dummy("XPCP", "pp")] + half("XPCP") + half("XOP") + half("XE3"),
+                  [dummy("XPCN", "pn")] + half("XPCN") + half("XON") + half("XE4"), whole("XB4"), whole("XB8"), tap=None)
     pmos[1].tap = "ntap1"
-    pmos += facing([dummy("XPCP", "pp")] + of("XPCP", 4) + of("XOP", 1) + of("XE3", 1),
-                   [dummy("XPCN", "pn")] + of("XPCN", 4) + of("XON", 1) + of("XE4", 1), of("XB4", 2), of("XB8", 4), tap=None)
+    loads = dummy("XFP", "vdd")
+    pmos += facing([loads] + half("XFP") + half("XLP"), [loads] + half("XFN") + half("XLN"), whole("XB2"), whole("XB5"), tap=None)
     rows += pmos
 
     # common-mode sense resistors, one serpentine a side
@@ -190,8 +213,8 @@ def plan(devices, canvas):
                      Resistors(devices, chain_of(devices, [name for name in sense if name.startswith("XRn")], "outn"), False)]))
 
     for name, device in devices.items():
-        if device.model in PCELLS and placed.get(name, 0) != device.count * SPLIT.get(name, 1):
-            raise RuntimeError(f"{name} has {device.count * SPLIT.get(name, 1)} fingers and the floorplan places {placed.get(name, 0)}")
+        if device.model in PCELLS and placed.get(name, 0) != fingers(name):
+            raise RuntimeError(f"{name} has {fingers(name)} fingers and the floorplan places {placed.get(name, 0)}")
 
     rings = [Ring(pair, "ptap1", PTAP, PTAP_CLEAR, guard), Ring(pmos, "ntap1", NTAP, NTAP_CLEAR, "vdd", NWELL_MARGIN)]
     caps = sorted((device for device in devices.values() if device.model == "cap_cmim"), key=lambda device: device.name)
@@ -203,7 +226,7 @@ def plan(devices, canvas):
                     supply_x={"vdd": 0.0, "vdd.output": offset, "vdd.error": 2 * offset,
                               "vss": 0.0, "vss.output": offset, "vss.error": 2 * offset},
                     least_x={net: CANOPY_GAP / 2 + 3.0 for net in ("xp", "xn", "outp", "outn")},
-                    shields={"inp": guard, "inn": guard})
+                    shields={"inp": guard, "inn": guard}, spaced=SPACED)
     return Plan(rows, rings, canopy, rows[2], wiring)
 
 

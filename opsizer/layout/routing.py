@@ -36,6 +36,7 @@ class Wiring:
     supply_x: dict = field(default_factory=dict)
     least_x: dict = field(default_factory=dict)
     shields: dict = field(default_factory=dict)
+    spaced: tuple = ()
 
     def supply_of(self, net):
         head = net.split(".")[0]
@@ -99,8 +100,9 @@ def plan_routes(nets, ports, wiring):
         return True
 
     def columns(net):
-        """The columns, in trunk pitches around its own, that a net needs: shielded nets hold a neighbour on each side."""
-        return (-1, 0, 1) if net.name in wiring.shields else (0,)
+        """The columns, in trunk pitches around its own, that a net needs: shielded and spaced nets hold a
+        neighbour on each side, for the shields or for an empty column."""
+        return (-1, 0, 1) if net.name in wiring.shields or net.name in wiring.spaced else (0,)
 
     def usable(net, column):
         low, high = min(net.bands), max(net.bands)
@@ -170,14 +172,16 @@ def plan_routes(nets, ports, wiring):
             # A pair whose stubs lie on one side of the axis in every band gets a trunk on each side, so
             # that no lane has to cross the axis to reach its net's trunk.
             twin = one_sided(left) and one_sided(right) and left.name not in wiring.shields
+            # the twins of a spaced pair keep an empty column between them
+            gap = 2 if left.name in wiring.spaced else 1
             start = abs(wanted(left))
             for step in range(2000):
                 column = start + step
-                needed = [(left, -column), (right, column)] + ([(left, column + 1), (right, -column - 1)] if twin else [])
+                needed = [(left, -column), (right, column)] + ([(left, column + gap), (right, -column - gap)] if twin else [])
                 if all(usable(one, at) for one, at in needed):
                     if twin:
-                        hold(left, column + 1)
-                        hold(right, -column - 1)
+                        hold(left, column + gap)
+                        hold(right, -column - gap)
                         left.twin, right.twin = left.trunk, right.trunk
                     hold(left, -column)
                     hold(right, column)
@@ -202,6 +206,9 @@ def plan_routes(nets, ports, wiring):
             spans.setdefault(band, {})[net.name] = (xs, reached)
             if len(reached) == 2:
                 joined[net.name] = band
+    # The crossing lanes of a pair share a band, so one of them lies above the other. A pair crosses in
+    # two bands of opposite parity where it can, where the lane order swaps, so both nets see the same.
+    crossed = {}
     for net in sorted(nets.values(), key=lambda net: net.name):
         if net.twin is None or net.name in joined:
             continue
@@ -211,9 +218,20 @@ def plan_routes(nets, ports, wiring):
             common = sorted(net.bands & nets[partner].bands) if partner in nets and partner != net.name else []
             candidates = [band for band in (common or sorted(net.bands)) if net.name in spans.get(band, {})]
             band = candidates[len(candidates) // 2]
-        xs, _ = spans[band][net.name]
-        spans[band][net.name] = (xs, net.trunks())
-        joined[net.name] = band
+        chosen = [band]
+        if wiring.side(net.name) and partner in crossed:
+            chosen = crossed[partner]
+        elif wiring.side(net.name) and partner in nets and partner != net.name:
+            other = [one for one in sorted(net.bands & nets[partner].bands) if one % 2 != band % 2
+                     and net.name in spans.get(one, {}) and partner in spans.get(one, {})]
+            if other:
+                chosen.append(min(other, key=lambda one: abs(one - band)))
+        chosen = [one for one in chosen if net.name in spans.get(one, {})] or [band]
+        for one in chosen:
+            xs, _ = spans[one][net.name]
+            spans[one][net.name] = (xs, net.trunks())
+        crossed[net.name] = chosen
+        joined[net.name] = chosen[0]
 
     lane_spans = {}
     for band, found in spans.items():
@@ -264,9 +282,16 @@ def plan_routes(nets, ports, wiring):
             while not fits(lane, first):
                 lane += 1
             take(lane, first)
+            # a spaced pair keeps the lane between its two crossings empty where they overlap
+            below = lane
+            if first in wiring.spaced:
+                lane += 2
             while not fits(lane, second):
                 lane += 1
             take(lane, second)
+            if first in wiring.spaced:
+                for gap in range(below + 1, lane):
+                    taken[gap].append((max(a_low, b_low), min(a_high, b_high)))
         for name in sorted(found, key=lambda name: (wiring.side(name) != 0, name)):
             if (band, name) in lanes:
                 continue
