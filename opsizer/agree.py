@@ -26,11 +26,11 @@ class AgreementError(Exception):
     pass
 
 
-def _deck(bench, netlist, corner="tt", temp=27):
+def _deck(bench, netlist, corner="tt", temp=27, res="typ", cap="typ"):
     models = gmid._models() / "models"
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
-    head = [title, f".lib {models}/cornerMOShv.lib mos_{corner}", f".lib {models}/cornerRES.lib res_typ",
-            f".lib {models}/cornerCAP.lib cap_typ", f".temp {temp}", f".include {Path(netlist).resolve()}"]
+    head = [title, f".lib {models}/cornerMOShv.lib mos_{corner}", f".lib {models}/cornerRES.lib res_{res}",
+            f".lib {models}/cornerCAP.lib cap_{cap}", f".temp {temp}", f".include {Path(netlist).resolve()}"]
     return "\n".join(head) + "\n" + body
 
 
@@ -44,18 +44,25 @@ def simulate(netlist, work):
             text = gmid._ngspice(_deck(bench, netlist), folder)
         except gmid.TableError as error:
             raise AgreementError(f"bench {bench}: {error}") from None
-        if re.search(r"(?im)^\s*\.?meas\w*.*failed|^error", text):
-            raise AgreementError(f"bench {bench}: a measure failed, see {folder}/deck.log")
-        for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text):
-            found[f"{bench}.{name.lower()}"] = float(value)
-        if bench in ("loop", "cmloop"):
-            try:
-                found[f"{bench}.pm_deg"], found[f"{bench}.gm_db"] = loopgain.margins(*loopgain.load(folder, bench))
-            except loopgain.LoopGainError as error:
-                raise AgreementError(f"bench {bench}: {error}") from None
+        found |= read_bench(bench, text, folder)
     missing = [figure for figure, _, _ in TOLERANCES.values() if figure not in found]
     if missing:
         raise AgreementError(f"the benches printed no {', '.join(missing)}")
+    return found
+
+
+def read_bench(bench, text, folder):
+    """The figures that one bench printed, with the margins of a loop bench from its wrdata files."""
+    if re.search(r"(?im)^\s*\.?meas\w*.*failed|^error", text):
+        raise AgreementError(f"bench {bench}: a measure failed, see {folder}/deck.log")
+    found = {}
+    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text):
+        found[f"{bench}.{name.lower()}"] = float(value)
+    if bench in ("loop", "cmloop"):
+        try:
+            found[f"{bench}.pm_deg"], found[f"{bench}.gm_db"] = loopgain.margins(*loopgain.load(folder, bench))
+        except loopgain.LoopGainError as error:
+            raise AgreementError(f"bench {bench}: {error}") from None
     return found
 
 

@@ -42,16 +42,14 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.step == "gmid":
-            for path in gmid.build_all(args.limits, args.out, args.jobs):
-                print(path)
+            for path, device, corner, temp in gmid.build_all(args.limits, args.out, args.jobs):
+                print(f"{path}: {device} at {corner}, {temp:g} C", flush=True)
         elif args.step == "design":
             command = "opsizer design " + " ".join([args.targets, args.limits, args.tables, args.out])
             path, result = design.run(args.targets, args.limits, args.tables, args.out, command)
             print(path)
             for point, (device, margin) in design.smallest_margins(result["saturation"]).items():
                 print(f"smallest vds - vdss at {point}: {margin:.1f} mV ({device})")
-            for miss in result["misses"]:
-                print(f"target missed in prediction: {miss}")
         elif args.step == "netlist":
             netlist.write(args.sizes, args.out)
         elif args.step == "layout":

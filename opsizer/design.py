@@ -55,6 +55,7 @@ def load_targets(path, limits_path):
         raise DesignError(f"{error.filename}: no such file") from None
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path}: {error}") from None
+    gmid.choose_kit(limits_path)
     for section in ("targets", "load", "nodes", "search", *SIZE_SECTIONS):
         if section not in spec:
             raise DesignError(f"{path}: no [{section}] section")
@@ -104,13 +105,20 @@ def bias(table, width, length, current, vds, vsb, diode=False):
     if not density(low) < current < density(high):
         raise DesignError(f"{table.device} W/L = {width:g}/{length:g} um can't carry {current * 1e6:g} uA "
                           f"at {table.corner}, {table.temp:g} C")
-    for _ in range(50):
-        middle = math.sqrt(low * high)
-        if density(middle) < current:
-            low = middle
-        else:
-            high = middle
-    vgs = math.sqrt(low * high)
+    if diode:
+        # vds follows vgs, and the current depends on vds only weakly, so this settles in a few rounds
+        vgs = math.sqrt(low * high)
+        for _ in range(60):
+            found = table.vgs_for_current(length, vgs, vsb, current / width)
+            if found is None:
+                raise DesignError(f"{table.device} W/L = {width:g}/{length:g} um can't carry {current * 1e6:g} uA "
+                                  f"as a diode at {table.corner}, {table.temp:g} C")
+            if abs(found - vgs) < 1e-12:
+                vgs = found
+                break
+            vgs = found
+    else:
+        vgs = table.vgs_for_current(length, vds, vsb, current / width)
     values = table.point(length, vgs, vgs if diode else vds, vsb)
     # PSP reports intrinsic capacitances, so the overlaps and the drain junction are added here.
     gate = values["cgg"] + values["cgsol"] + values["cgdol"]
@@ -437,11 +445,27 @@ def _bisect(low, high, good, step):
 def solve(targets_path, limits_path, tables_folder, work):
     """Sizes of opamp1 that meet every target in prediction, with the predictions at every point."""
     spec, points, limits = load_targets(targets_path, limits_path)
-    targets, search = spec["targets"], spec["search"]
+    targets = spec["targets"]
     designer = Designer(spec, points, tables_folder, work)
     designer.attach_corners(limits)
     design = {section: copy.deepcopy(spec[section]) for section in SIZE_SECTIONS}
     designer.measure_passives(design)
+    size(designer, design)
+
+    result = predict(designer, design, targets)
+    if result["misses"]:
+        raise DesignError("target missed in prediction: " + "; ".join(result["misses"]))
+    result["saturation"] = saturation(designer, design, work)
+    misses = saturation_misses(result["saturation"], targets["saturation_margin_mv"])
+    if misses:
+        raise DesignError(f"vds - vdss below the target of {targets['saturation_margin_mv']:g} mV: "
+                          + ", ".join(f"{device} {margin:.1f} mV at {point}" for point, device, margin in misses))
+    return design, result
+
+
+def size(designer, design):
+    """The five sizes that the step chooses, set in design from its currents, lengths and unit devices."""
+    targets, search = designer.spec["targets"], designer.spec["search"]
 
     # input pair from the noise target and the area floor
     entry = design["device"]["input"]
@@ -507,14 +531,7 @@ def solve(targets_path, limits_path, tables_folder, work):
                 break
         else:
             raise DesignError("no second-stage width meets the phase and gain margin targets")
-
-    result = predict(designer, design, targets)
-    result["saturation"] = saturation(designer, design, work)
-    misses = saturation_misses(result["saturation"], targets["saturation_margin_mv"])
-    if misses:
-        raise DesignError(f"vds - vdss below the target of {targets['saturation_margin_mv']:g} mV: "
-                          + ", ".join(f"{device} {margin:.1f} mV at {point}" for point, device, margin in misses))
-    return design, result
+    return design
 
 
 def predict(designer, design, targets=None):
@@ -531,13 +548,15 @@ def predict(designer, design, targets=None):
                   "cmfb_phase_margin_deg": ("cmfb_pm_deg", 1), "cmfb_gain_margin_db": ("cmfb_gm_db", 1),
                   "supply_current_ua": ("idd_ua", -1)}
         for key, (figure, sense) in checks.items():
-            worst = min(sense * f[figure] for f in predicted.values()) * sense
-            if sense * worst < sense * targets[key]:
-                misses.append(f"{key}: predicted {worst:.4g} against the target {targets[key]:g}")
+            # a figure that is no number is the worst of all
+            name = min(predicted, key=lambda point: (not math.isnan(predicted[point][figure]), sense * predicted[point][figure]))
+            worst = predicted[name][figure]
+            if not sense * worst >= sense * targets[key]:
+                misses.append(f"{key}: predicted {worst:.4g} at {name} against the target {targets[key]:g}")
         for name, f in predicted.items():
-            if f["cascode_ratio"] < targets["cascode_ratio"]:
+            if not f["cascode_ratio"] >= targets["cascode_ratio"]:
                 misses.append(f"cascode_ratio: {f['cascode_ratio']:.3g} at {name} against {targets['cascode_ratio']:g}")
-            if f["cmfb_constant_us"] > targets["cmfb_constant"] * f["cascode_ratio"] * f["gm1_us"]:
+            if not f["cmfb_constant_us"] <= targets["cmfb_constant"] * f["cascode_ratio"] * f["gm1_us"]:
                 misses.append(f"cmfb_constant: K = {f['cmfb_constant_us']:.3g} uS at {name} against "
                               f"{targets['cmfb_constant']:g} x gmc = {targets['cmfb_constant'] * f['cascode_ratio'] * f['gm1_us']:.3g} uS")
     return {"predicted": predicted, "cc_half": halved, "misses": misses}
@@ -678,6 +697,8 @@ def _toml_tables(table, prefix=""):
 
 def write(design, result, path, command):
     """design.toml: a complete sizes file with the predicted figures, written whole or not at all."""
+    if result["misses"]:
+        raise DesignError("target missed in prediction: " + "; ".join(result["misses"]))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     saturated = {point: {device: round(margin, 1) for device, margin in found.items()}
@@ -687,8 +708,6 @@ def write(design, result, path, command):
                       "# Sizes solved from the targets with the gm/ID tables, then the predicted figures at every",
                       "# point, the margins with the Ahuja capacitors halved, and vds - vdss in mV of every device",
                       "# in saturation from an ngspice operating point of the netlist.", "", *_toml_tables(body)])
-    if result["misses"]:
-        text += "\n# Targets the prediction misses:\n" + "".join(f"# {miss}\n" for miss in result["misses"])
     partial = path.with_suffix(".partial")
     partial.write_text(text)
     sizes.check_input_pair(sizes.load(partial), partial)

@@ -7,7 +7,7 @@ import shutil
 import subprocess
 import tempfile
 import tomllib
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +23,9 @@ POSITIVE = ("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "cjd", "cjs")
 NOISE_LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
 NOISE_GMID = (4.0, 8.0, 12.0, 16.0, 20.0, 24.0)
 NOISE_VDS = 1.0
+NOISE_COLUMNS = ("gamma", "flicker")
+TABLE_KEYS = ("device", "corner", "process", "temp", "lengths", "vgs", "vds", "vsb", "noise_lengths", "noise_gmid",
+              *(f"q_{name}" for name in QUANTITIES), *(f"noise_{name}" for name in NOISE_COLUMNS))
 FLICKER_HZ = 1e5
 THERMAL_HZ = 1e7
 BOLTZMANN = 1.380649e-23
@@ -52,16 +55,47 @@ def table_name(corner, temp):
     return f"{corner}_{temp:g}.npz"
 
 
+# kit name and PDK root of every later ngspice run, set by choose_kit
+_kit = None
+
+
+def choose_kit(limits_path):
+    """The kit that the limits file names, once it is found installed and agrees with PDK."""
+    global _kit
+    try:
+        limits = tomllib.loads(Path(limits_path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise TableError(f"{limits_path}: {error}") from None
+    kit = limits.get("kit")
+    if not isinstance(kit, str) or kit in ("", ".", "..") or Path(kit).name != kit:
+        raise TableError(f"{limits_path}: kit = {kit!r} is not the name of a kit")
+    # The machine's default PDK is another kit, so a mismatch is refused rather than overridden.
+    named = os.environ.get("PDK")
+    if named is not None and named != kit:
+        raise TableError(f"{limits_path} names kit {kit}, but PDK is {named}: set PDK={kit}")
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    if not (root / kit).is_dir():
+        raise TableError(f"kit {kit} is not installed under {root}")
+    if not (root / kit / "libs.tech" / "ngspice" / ".spiceinit").is_file():
+        raise TableError(f"kit {kit} under {root} has no libs.tech/ngspice/.spiceinit")
+    _kit = (kit, root)
+    return kit
+
+
 def _models():
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if _kit is None:
+        raise TableError("no kit chosen: choose_kit reads it from the limits file")
+    kit, root = _kit
+    return root / kit / "libs.tech" / "ngspice"
 
 
 def _ngspice(deck_text, folder):
     folder = Path(folder)
     shutil.copy(_models() / ".spiceinit", folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck_text)
+    kit, root = _kit
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
-                          env=os.environ | {"PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+                          env=os.environ | {"PDK": kit, "PDK_ROOT": str(root), "OMP_NUM_THREADS": "1"})
     text = done.stdout + done.stderr
     (folder / "deck.log").write_text(text)
     bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]
@@ -163,14 +197,29 @@ def _printed(text, name):
     raise TableError(f"ngspice printed no {name}")
 
 
+def _set_kit(chosen):
+    global _kit
+    _kit = chosen
+
+
 def build_all(limits_path, out_folder, jobs=None):
-    """Every device at every point of the limits file, in a process pool no larger than the core count."""
+    """Every device at every point of the limits file, in a process pool no larger than the core count.
+
+    Yields (path, device, corner, temp) of each table as soon as it is written.
+    """
+    choose_kit(limits_path)
     cores = len(os.sched_getaffinity(0))
     jobs = max(1, min(jobs or cores, cores))
     tasks = [(device, corner, process, temp) for corner, process, temp in points(limits_path) for device in DEVICES]
-    with ProcessPoolExecutor(jobs) as pool:
-        futures = [pool.submit(build, *task, out_folder) for task in tasks]
-        return [future.result() for future in futures]
+    # The workers get the kit explicitly, because a pool that does not fork starts without it.
+    with ProcessPoolExecutor(jobs, initializer=_set_kit, initargs=(_kit,)) as pool:
+        futures = {pool.submit(build, *task, out_folder): task for task in tasks}
+        try:
+            for future in as_completed(futures):
+                device, corner, _, temp = futures[future]
+                yield future.result(), device, corner, temp
+        finally:
+            pool.shutdown(cancel_futures=True)
 
 
 class Table:
@@ -193,21 +242,36 @@ class Table:
     @classmethod
     def load(cls, folder, device, corner, temp):
         path = Path(folder) / device / table_name(corner, temp)
+        rebuild = "rebuild it with `opsizer gmid`"
         if not path.is_file():
-            raise TableError(f"no gm/ID table {path}: run `opsizer gmid` first")
+            raise TableError(f"no gm/ID table {path}: build it with `opsizer gmid`")
+        # A truncated or garbled file can fail inside numpy or zipfile in many ways, and each of
+        # them means the same thing here.
         try:
             data = np.load(path)
-            meta = (str(data["device"]), str(data["corner"]), float(data["temp"]))
-            axes = [tuple(map(float, data[name])) for name in ("lengths", "vgs", "vds", "vsb", "noise_lengths", "noise_gmid")]
-            columns = {name: data[f"q_{name}"] for name in QUANTITIES}
-            noise = {name: data[f"noise_{name}"] for name in ("gamma", "flicker")}
-        except (OSError, KeyError, ValueError) as error:
-            raise TableError(f"{path}: unreadable table ({error})") from None
+            if not isinstance(data, np.lib.npyio.NpzFile):
+                raise ValueError("not an .npz archive")
+            with data:
+                missing = [key for key in TABLE_KEYS if key not in data.files]
+                if missing:
+                    raise TableError(f"gm/ID table {path} has no {', '.join(missing)}: {rebuild}")
+                meta = (str(data["device"]), str(data["corner"]), float(data["temp"]))
+                process = str(data["process"])
+                axes = [tuple(map(float, data[name])) for name in ("lengths", "vgs", "vds", "vsb", "noise_lengths", "noise_gmid")]
+                columns = {name: data[f"q_{name}"] for name in QUANTITIES}
+                noise = {name: data[f"noise_{name}"] for name in NOISE_COLUMNS}
+        except TableError:
+            raise
+        except Exception as error:
+            raise TableError(f"gm/ID table {path} is unreadable ({type(error).__name__}: {error}): {rebuild}") from None
         if meta != (device, corner, float(temp)):
-            raise TableError(f"{path} holds {meta[0]} at {meta[1]}, {meta[2]:g} C, not {device} at {corner}, {temp:g} C")
-        if axes != [LENGTHS, VGS, VDS, VSB, NOISE_LENGTHS, NOISE_GMID]:
-            raise TableError(f"{path} was swept on another grid: run `opsizer gmid` again")
-        return cls(device, meta[1], str(data["process"]), meta[2], columns, noise)
+            raise TableError(f"gm/ID table {path} holds {meta[0]} at {meta[1]}, {meta[2]:g} C, not {device} at {corner}, {temp:g} C: {rebuild}")
+        shape = (len(LENGTHS), len(VSB), len(VDS), len(VGS))
+        if (axes != [LENGTHS, VGS, VDS, VSB, NOISE_LENGTHS, NOISE_GMID]
+                or any(column.shape != shape for column in columns.values())
+                or any(grid.shape != (len(NOISE_LENGTHS), len(NOISE_GMID)) for grid in noise.values())):
+            raise TableError(f"gm/ID table {path} was swept on another grid: {rebuild}")
+        return cls(device, meta[1], process, meta[2], columns, noise)
 
     def _place(self, axis, value, name, logarithmic=False):
         if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
@@ -224,21 +288,45 @@ class Table:
                   self._place(VDS, vds, "VDS"), self._place(VGS, vgs, "VGS")]
         # Currents and conductances change exponentially below threshold, so those are
         # interpolated as logarithms.
+        corners = []
+        for corner in range(16):
+            weight, index = 1.0, []
+            for axis, (start, share) in enumerate(places):
+                up = corner >> axis & 1
+                weight *= share if up else 1 - share
+                index.append(start + up)
+            if weight:
+                corners.append((weight, tuple(index)))
         found = {}
         for name in names or self.columns:
             grid = self.columns[name]
             value = 0.0
-            for corner in range(16):
-                weight, index = 1.0, []
-                for axis, (start, share) in enumerate(places):
-                    up = corner >> axis & 1
-                    weight *= share if up else 1 - share
-                    index.append(start + up)
-                if weight:
-                    sample = grid[tuple(index)]
-                    value += weight * (math.log(max(sample, 1e-30)) if name in POSITIVE else sample)
+            for weight, index in corners:
+                sample = grid[index]
+                value += weight * (math.log(max(sample, 1e-30)) if name in POSITIVE else sample)
             found[name] = math.exp(value) if name in POSITIVE else value
         return found
+
+    def vgs_for_current(self, length, vds, vsb, density):
+        """The VGS at which the drain current per um of width equals density, solved on the same
+        interpolation as point(): log(ids) is linear in VGS between two grid points."""
+        places = [self._place(LENGTHS, length, "L", True), self._place(VSB, vsb, "VSB"), self._place(VDS, vds, "VDS")]
+        grid = self.columns["ids"]
+        logs = np.zeros(len(VGS))
+        for corner in range(8):
+            weight, index = 1.0, []
+            for axis, (start, share) in enumerate(places):
+                up = corner >> axis & 1
+                weight *= share if up else 1 - share
+                index.append(start + up)
+            if weight:
+                logs += weight * np.log(np.maximum(grid[tuple(index)], 1e-30))
+        target = math.log(density)
+        above = np.flatnonzero(logs[1:] >= target)
+        if not (logs[1] < target < logs[-1]) or len(above) == 0:
+            return None
+        k = above[0]
+        return VGS[k] + (target - logs[k]) / (logs[k + 1] - logs[k]) * (VGS[k + 1] - VGS[k])
 
     def vgs_for_gmid(self, length, gmid, vds, vsb=0.0):
         """The VGS at which gm/ID equals gmid, found on the table between 0.2 V and the top of the sweep."""

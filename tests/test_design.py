@@ -1,10 +1,12 @@
+import math
 import re
 import shutil
+import tomllib
 from pathlib import Path
 
 import pytest
 
-from opsizer import cli, design, netlist
+from opsizer import cli, design, gmid, netlist, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGETS = ROOT / "designs" / "opamp1.toml"
@@ -12,8 +14,61 @@ LIMITS = ROOT / "signoff" / "opamp1.limits.toml"
 TABLES = ROOT / "build" / "gmid"
 
 
-def run(targets, tables, out):
-    return cli.main(["design", str(targets), str(LIMITS), str(tables), str(out)])
+@pytest.fixture(autouse=True)
+def kit_in_environment(monkeypatch):
+    # the machine's default PDK is another kit
+    monkeypatch.setenv("PDK", "ihp-sg13g2")
+
+
+def run(targets, tables, out, limits=LIMITS):
+    return cli.main(["design", str(targets), str(limits), str(tables), str(out)])
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """The design step on the real targets, run once for the tests below."""
+    out = tmp_path_factory.mktemp("built") / "design.toml"
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("PDK", "ihp-sg13g2")
+        code = run(TARGETS, TABLES, out)
+    return code, out
+
+
+def test_real_targets_are_met(built):
+    code, out = built
+    assert code == 0
+    assert "missed" not in out.read_text()
+    sizes.load(out)
+
+
+def with_target(tmp_path, key, value):
+    text = TARGETS.read_text()
+    start = text.index(f"\n{key} = ") + 1
+    changed = tmp_path / "opamp1.toml"
+    changed.write_text(text[:start] + f"{key} = {value}" + text[text.index("\n", start):])
+    return changed
+
+
+def test_target_just_past_the_prediction_fails(built, tmp_path, capsys):
+    # The step does not size for the DC gain, so the design stays the same and only the check moves.
+    code, out = built
+    assert code == 0
+    predicted = sizes.load(out)["predicted"]
+    point = min(predicted, key=lambda name: predicted[name]["dc_gain_db"])
+    worst = predicted[point]["dc_gain_db"]
+    result = tmp_path / "design.toml"
+    assert run(with_target(tmp_path, "dc_gain_db", f"{worst + 0.01:.6g}"), TABLES, result) == 1
+    error = capsys.readouterr().err
+    assert re.search(rf"target missed in prediction: dc_gain_db: predicted [\d.]+ at {point} against the target", error), error
+    assert not list(tmp_path.glob("design*"))
+
+
+def test_cmfb_gain_margin_missed_fails(tmp_path, capsys):
+    result = tmp_path / "design.toml"
+    assert run(with_target(tmp_path, "cmfb_gain_margin_db", "30.0"), TABLES, result) == 1
+    error = capsys.readouterr().err
+    assert re.search(r"cmfb_gain_margin_db: predicted [\d.]+ at [a-z]+_\d+ against the target 30", error), error
+    assert not list(tmp_path.glob("design*"))
 
 
 def test_missing_targets_fail(tmp_path):
@@ -68,10 +123,57 @@ def test_failed_ngspice_run_fails(tmp_path, capsys):
     assert not list(tmp_path.glob("design*"))
 
 
-def test_missing_kit_fails(tmp_path, monkeypatch):
+def test_missing_kit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     out = tmp_path / "design.toml"
     assert run(TARGETS, TABLES, out) == 1
+    assert f"is not installed under {tmp_path / 'nokit'}" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def limits_with_kit(tmp_path, kit):
+    limits = tmp_path / "opamp1.limits.toml"
+    limits.write_text(LIMITS.read_text().replace('kit = "ihp-sg13g2"', f'kit = "{kit}"', 1))
+    return limits
+
+
+@pytest.mark.parametrize("environment", [None, "nokit"])
+def test_kit_not_installed_fails(tmp_path, monkeypatch, capsys, environment):
+    if environment is None:
+        monkeypatch.delenv("PDK")
+    else:
+        monkeypatch.setenv("PDK", environment)
+    out = tmp_path / "design.toml"
+    assert run(TARGETS, TABLES, out, limits_with_kit(tmp_path, "nokit")) == 1
+    assert "kit nokit is not installed under" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_kit_other_than_pdk_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PDK", "nokit")
+    out = tmp_path / "design.toml"
+    assert run(TARGETS, TABLES, out) == 1
+    assert "names kit ihp-sg13g2, but PDK is nokit" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("bad", [b"not a table", "truncated"])
+def test_corrupt_table_names_its_file(tmp_path, capsys, bad):
+    tables = tmp_path / "gmid"
+    for device in gmid.DEVICES:
+        (tables / device).mkdir(parents=True)
+        for table in (TABLES / device).glob("*.npz"):
+            (tables / device / table.name).symlink_to(table)
+    broken = tables / "nmos" / gmid.table_name("tt", 0.0)
+    broken.unlink()
+    if bad == "truncated":
+        with open(TABLES / "nmos" / broken.name, "rb") as source:
+            bad = source.read(1 << 20)
+    broken.write_bytes(bad)
+    out = tmp_path / "design.toml"
+    assert run(TARGETS, tables, out) == 1
+    error = capsys.readouterr().err
+    assert f"gm/ID table {broken} is unreadable" in error and "rebuild it with `opsizer gmid`" in error, error
     assert not out.exists()
 
 
@@ -171,3 +273,69 @@ def test_design_with_old_error_pair_is_refused(tmp_path, capsys):
     assert run(old, TABLES, out) == 1
     assert re.search(r"vds - vdss below the target of 100 mV: XE0 [\d.]+ mV at ss_85", capsys.readouterr().err)
     assert not list(tmp_path.glob("design*"))
+
+
+CHECKS = {"dc_gain_db": ("dc_gain_db", 1), "ugb_mhz": ("ugb_mhz", 1), "phase_margin_deg": ("pm_deg", 1),
+          "gain_margin_db": ("gm_db", 1), "input_noise_nv": ("vn_100k", -1),
+          "cmfb_phase_margin_deg": ("cmfb_pm_deg", 1), "cmfb_gain_margin_db": ("cmfb_gm_db", 1),
+          "supply_current_ua": ("idd_ua", -1)}
+
+
+class FixedFigures:
+    """Stands in for the Designer, with the figures of each point given outright."""
+
+    def __init__(self, figures):
+        self.figures = figures
+        self.points = [{"corner": name.split("_")[0], "temp": float(name.split("_")[1])} for name in figures]
+
+    def values(self, design, point):
+        return dict(self.figures[f"{point['corner']}_{point['temp']:g}"], cc=1.0)
+
+
+def fixed_predict(monkeypatch, changes):
+    monkeypatch.setattr(design, "figures", dict)
+    targets = tomllib.loads(TARGETS.read_text())["targets"]
+    passing = {figure: targets[key] + sense for key, (figure, sense) in CHECKS.items()}
+    passing.update(cascode_ratio=3.0, gm1_us=100.0, cmfb_constant_us=1.0)
+    figures = {name: dict(passing, **changes.get(name, {})) for name in ("ss_85", "tt_27", "ff_0")}
+    return design.predict(FixedFigures(figures), {}, targets), targets
+
+
+def test_prediction_inside_every_target_passes(monkeypatch):
+    assert fixed_predict(monkeypatch, {})[0]["misses"] == []
+
+
+@pytest.mark.parametrize("key", CHECKS)
+def test_prediction_at_target_passes_and_just_past_misses(monkeypatch, key):
+    figure, sense = CHECKS[key]
+    targets = tomllib.loads(TARGETS.read_text())["targets"]
+    result, _ = fixed_predict(monkeypatch, {"tt_27": {figure: targets[key]}})
+    assert result["misses"] == []
+    result, _ = fixed_predict(monkeypatch, {"tt_27": {figure: targets[key] - sense * 0.01}})
+    assert len(result["misses"]) == 1
+    assert result["misses"][0].startswith(f"{key}: predicted ") and " at tt_27 against the target " in result["misses"][0]
+
+
+@pytest.mark.parametrize("key", ["ugb_mhz", "input_noise_nv"])
+@pytest.mark.parametrize("order", [0, 1])
+def test_miss_names_the_worst_point(monkeypatch, key, order):
+    figure, sense = CHECKS[key]
+    targets = tomllib.loads(TARGETS.read_text())["targets"]
+    near, far = targets[key] - sense * 0.1, targets[key] - sense * 0.5
+    first, second = (near, far) if order == 0 else (far, near)
+    result, _ = fixed_predict(monkeypatch, {"ss_85": {figure: first}, "ff_0": {figure: second}})
+    worst = "ss_85" if first == far else "ff_0"
+    assert result["misses"] == [f"{key}: predicted {far:.4g} at {worst} against the target {targets[key]:g}"]
+
+
+def test_prediction_with_no_number_misses(monkeypatch):
+    result, _ = fixed_predict(monkeypatch, {"ff_0": {"pm_deg": math.nan}, "ss_85": {"pm_deg": 10.0}})
+    assert result["misses"] == ["phase_margin_deg: predicted nan at ff_0 against the target 65"]
+
+
+def test_written_design_refuses_misses(tmp_path):
+    out = tmp_path / "design.toml"
+    result = {"misses": ["ugb_mhz: predicted 3.41 at ss_85 against the target 3.5"], "saturation": {}}
+    with pytest.raises(design.DesignError, match="ugb_mhz: predicted 3.41 at ss_85"):
+        design.write({}, result, out, "opsizer design")
+    assert not list(tmp_path.iterdir())
