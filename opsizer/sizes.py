@@ -33,7 +33,55 @@ def load(path):
             raise SizesError(f"{path}: device {name} has fingers of {finger:g} um, not a multiple of 10 nm of 0.3 um or more")
     if "input" not in table["device"]:
         raise SizesError(f"{path}: no device input")
+    check_currents(table, path)
     return table
+
+
+def _ratio(device):
+    return device["w"] / device["l"]
+
+
+def check_currents(table, path="sizes"):
+    """Every branch current follows from the reference and the mirror counts of the netlist.
+
+    The reference ibias runs through XB0, made of multiplier.reference unit nMOS devices, so each unit
+    device of a mirror carries ibias / reference. The negative-conductance tails are devices of their own
+    on the same gate, and carry the unit current scaled by their W/L against the unit device's.
+    """
+    try:
+        bias, currents, multiplier, device = table["bias"], table["currents"], table["multiplier"], table["device"]
+        unit = bias["unit_current"]
+        expected = {
+            "unit_current": bias["ibias"] / multiplier["reference"],
+            "tail": multiplier["tail"] * unit,
+            "input": currents["tail"] / 2,
+            "sink": multiplier["sink"] * unit,
+            "cascode": currents["input"] + currents["sink"],
+            "load_fixed": multiplier["load_fixed"] * unit,
+            "load_cmfb": multiplier["load_cmfb"] * unit,
+            "output_sink": multiplier["output_sink"] * unit,
+            "negative_tail": unit * _ratio(device["negative_tail"]) / _ratio(device["nunit"]),
+            "second_stage": currents["output_sink"] + currents["negative_tail"],
+            "error_tail": multiplier["error_tail"] * unit,
+            "bias_branch": multiplier["bias_branch"] * unit,
+        }
+        found = {name: (bias[name] if name == "unit_current" else currents[name]) for name in expected}
+        # The CMFB loads mirror the error amplifier's diode XE4, which carries half the error tail.
+        cmfb = multiplier["load_cmfb"] / multiplier["error_load"] * currents["error_tail"] / 2
+        load = currents["load_fixed"] + currents["load_cmfb"]
+    except KeyError as error:
+        raise SizesError(f"{path}: no {error.args[0]} for the branch currents") from None
+    except (TypeError, ZeroDivisionError) as error:
+        raise SizesError(f"{path}: unreadable branch currents ({error})") from None
+    for name, count in multiplier.items():
+        if not isinstance(count, int) or count < 1:
+            raise SizesError(f"{path}: multiplier {name} = {count!r} is not a whole count of devices")
+    checks = [(name, found[name], value) for name, value in expected.items()]
+    checks += [("load_cmfb from the error amplifier", currents["load_cmfb"], cmfb), ("cascode from the pMOS loads", currents["cascode"], load)]
+    for name, written, value in checks:
+        # sizes files keep six significant digits
+        if not abs(written - value) <= 1e-4 * abs(value):
+            raise SizesError(f"{path}: current {name} = {written:g} uA, but the mirrors give {value:g} uA")
 
 
 def check_input_pair(table, path="sizes"):
