@@ -3,7 +3,7 @@ SIZES := designs/opamp1.sizes.toml
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views gmid design netlist layout rtl signoff test unit matching promote promote-design input-range clean
+.PHONY: all views gmid design refine refine-study netlist layout rtl signoff test unit matching promote promote-design promote-refined input-range clean
 
 all: views signoff
 
@@ -19,6 +19,29 @@ design: build/opamp1/design.toml
 
 build/opamp1/design.toml: designs/opamp1.toml signoff/opamp1.limits.toml build/gmid/done opsizer/design.py opsizer/loopgain.py
 	$(PYTHON) -m opsizer design designs/opamp1.toml signoff/opamp1.limits.toml build/gmid $@
+
+# Not part of make test: a run of the default budget takes about ten minutes on 6 cores.
+REFINE_EVALUATIONS ?= 12
+REFINE_SEED ?= 1
+refine: build/opamp1/refined.toml
+
+build/opamp1/refined.toml: build/opamp1/design.toml opsizer/refine.py
+	$(PYTHON) -m opsizer refine designs/opamp1.toml signoff/opamp1.limits.toml build/gmid build/opamp1/design.toml $@ \
+	  --evaluations $(REFINE_EVALUATIONS) --seed $(REFINE_SEED) --history build/opamp1/refine_history.csv
+
+# refine against the blind optimiser over three seeds at one budget, for the sizing notes
+STUDY_EVALUATIONS ?= 16
+STUDY_SEEDS ?= 1 2 3
+refine-study: build/opamp1/design.toml
+	@mkdir -p build/opamp1/study
+	@for seed in $(STUDY_SEEDS); do for method in refine blind; do \
+	  $(PYTHON) -m opsizer refine designs/opamp1.toml signoff/opamp1.limits.toml build/gmid build/opamp1/design.toml \
+	    build/opamp1/study/$${method}_$${seed}.toml --evaluations $(STUDY_EVALUATIONS) --seed $$seed \
+	    $$( [ $$method = blind ] && echo --blind ) --history build/opamp1/study/$${method}_$${seed}.csv \
+	    > build/opamp1/study/$${method}_$${seed}.log 2>&1; \
+	  echo "$$method seed $$seed: exit $$?, $$(tail -1 build/opamp1/study/$${method}_$${seed}.log)"; \
+	done; done
+	$(PYTHON) -m opsizer study build/opamp1/study/*.csv
 
 netlist: build/cells/opamp1.spice
 
@@ -54,6 +77,10 @@ promote: views
 # Hand target: makes the design step's result the committed sizes.
 promote-design: design
 	{ echo "# Promoted by make promote-design from build/opamp1/design.toml."; cat build/opamp1/design.toml; } > $(SIZES)
+
+# Hand target: makes refine's result the committed sizes.
+promote-refined: refine
+	{ echo "# Promoted by make promote-refined from build/opamp1/refined.toml."; cat build/opamp1/refined.toml; } > $(SIZES)
 
 # The input common-mode range of the schematic at the nine points, for the sizing notes.
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice

@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import design, gmid, guardring, matching, netlist, sizes
+from . import design, gmid, guardring, matching, netlist, refine, sizes
 
 
 def main(argv=None):
@@ -20,6 +20,22 @@ def main(argv=None):
     step.add_argument("limits")
     step.add_argument("tables")
     step.add_argument("out")
+
+    step = steps.add_parser("refine", help="choose the branch currents, mirror unit and lengths over batch ngspice runs")
+    step.add_argument("targets")
+    step.add_argument("limits")
+    step.add_argument("tables")
+    step.add_argument("start", help="the design step's result")
+    step.add_argument("out")
+    step.add_argument("--evaluations", type=int, default=None, help="budget in batches of ngspice runs")
+    step.add_argument("--seed", type=int, default=None)
+    step.add_argument("--blind", action="store_true", help="the same optimiser from a random start, without the equations")
+    step.add_argument("--history", default=None, help="CSV file with a line per batch")
+    step.add_argument("--jobs", type=int, default=None)
+    step.add_argument("--work", default=None, help="keep the ngspice run folders here")
+
+    step = steps.add_parser("study", help="compare refine with the blind optimiser from their history files")
+    step.add_argument("histories", nargs="+")
 
     step = steps.add_parser("netlist", help="render the schematic netlist from a sizes file")
     step.add_argument("sizes")
@@ -50,6 +66,17 @@ def main(argv=None):
             print(path)
             for point, (device, margin) in design.smallest_margins(result["saturation"]).items():
                 print(f"smallest vds - vdss at {point}: {margin:.1f} mV ({device})")
+        elif args.step == "refine":
+            command = "opsizer refine " + " ".join([args.targets, args.limits, args.tables, args.start, args.out])
+            command += "".join(f" --{name} {value}" for name, value in (("evaluations", args.evaluations), ("seed", args.seed)) if value is not None)
+            command += " --blind" if args.blind else ""
+            path, _ = refine.run(args.targets, args.limits, args.tables, args.start, args.out, command, args.evaluations,
+                                 args.seed, args.blind, args.history, args.jobs, args.work,
+                                 report=lambda line: print(line, flush=True))
+            print(path)
+        elif args.step == "study":
+            for line in refine.study(args.histories):
+                print(line)
         elif args.step == "netlist":
             netlist.write(args.sizes, args.out)
         elif args.step == "layout":
@@ -69,7 +96,7 @@ def main(argv=None):
             if misses:
                 print(f"opsizer {args.step}: {len(misses)} of {len(lines)} pairs miss their bound", file=sys.stderr)
                 return 1
-    except (sizes.SizesError, guardring.GuardRingError, gmid.TableError, design.DesignError, matching.MatchingError, OSError) as error:
+    except (sizes.SizesError, guardring.GuardRingError, gmid.TableError, design.DesignError, matching.MatchingError, refine.RefineError, OSError) as error:
         print(f"opsizer {args.step}: {error}", file=sys.stderr)
         return 1
     return 0

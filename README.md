@@ -2,7 +2,7 @@
 
 This repository holds the loop-filter opamps of a third-order incremental delta-sigma ADC built on the IHP SG13G2 process at 3.3 V, with thick-oxide devices only (sg13_hv_nmos, sg13_hv_pmos), rppd resistors and cap_cmim capacitors. The converter follows "A Low-Power 22-bit Incremental ADC" (Sections II to IV and Appendix A). The first-integrator opamp, opamp1, is the block being signed off now.
 
-opsizer is the Python package that sizes the opamp and turns its sizes file into views. Its steps are separate commands, each writing one file that the next reads: gm/ID tables of both devices from ngspice sweeps (`opsizer gmid`), sizes solved from the targets of designs/opamp1.toml with predicted figures (`opsizer design`), the schematic netlist from a jinja2 template (`opsizer netlist`), and the layout with its LEF abstract from klayout.db and the kit's SG13_dev PCells (`opsizer layout`). It also checks the guard ring of the input pair (`opsizer guardring`).
+opsizer is the Python package that sizes the opamp and turns its sizes file into views. Its steps are separate commands, each writing one file that the next reads: gm/ID tables of both devices from ngspice sweeps (`opsizer gmid`), sizes solved from the targets of designs/opamp1.toml with predicted figures (`opsizer design`), the branch currents, mirror unit and lengths refined over batch ngspice runs of the schematic benches at the nine points (`opsizer refine`), the schematic netlist from a jinja2 template (`opsizer netlist`), and the layout with its LEF abstract from klayout.db and the kit's SG13_dev PCells (`opsizer layout`). It also checks the guard ring of the input pair (`opsizer guardring`), the common centroid of every matched pair in the GDS (`opsizer placement`) and the wiring capacitance of every differential net pair in the extracted netlist (`opsizer symmetry`).
 
 ## Quick start
 
@@ -23,6 +23,10 @@ opsizer runs from the repository's root as `python3 -m opsizer STEP ...` (for ex
 | `make test` | the unit tests (pytest) and the same sign-off |
 | `make design` | the gm/ID tables (build/gmid) and the design step (build/opamp1/design.toml) |
 | `make promote-design` | hand target: makes the design step's result the committed sizes, designs/opamp1.sizes.toml |
+| `make refine` | refine from the design step's result into build/opamp1/refined.toml (not part of `make test`; about ten minutes on 6 cores at the default budget of 12 batches) |
+| `make promote-refined` | hand target: makes refine's result the committed sizes |
+| `make refine-study` | refine against the blind optimiser over three seeds at one budget, with the comparison table |
+| `make matching` | the placement and symmetry checks (also part of `make test`) |
 | `make rtl` | the Icarus testbenches of the control logic and the filter (also part of `make test`) |
 | `make promote` | hand target: copies the built netlist and LEF over cells/opamp1.spice and lef/opamp1.lef |
 | `make input-range` | the input common-mode range of the schematic at the nine points (benches/input_range.sp) |
@@ -31,7 +35,7 @@ opsizer runs from the repository's root as `python3 -m opsizer STEP ...` (for ex
 
 ## Tools
 
-The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `klayout` Python module), Magic and netgen (used by signoff), Icarus Verilog 13 and Yosys (for the control logic), patch, Python 3.11 with numpy, jinja2 and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The machine's default kit is sky130A, so the Makefile exports PDK=ihp-sg13g2 and every own ngspice run sets it too. `.ci/run` installs what is missing and runs `make test` on a clean clone.
+The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `klayout` Python module), Magic and netgen (used by signoff), Icarus Verilog 13 and Yosys (for the control logic), patch, Python 3.11 with numpy, scipy, jinja2 and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The machine's default kit is sky130A, so the Makefile exports PDK=ihp-sg13g2 and every own ngspice run sets it too. `.ci/run` installs what is missing and runs `make test` on a clean clone.
 
 ## Layout of the repository
 
@@ -39,7 +43,8 @@ The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `
 |---|---|
 | designs/opamp1.toml | the design targets (the locked limits with margins) and the choices the design step keeps fixed |
 | designs/opamp1.sizes.toml | every device size, branch current, Cc and resistor of opamp1 with the predicted figures, read by both the netlist and the layout |
-| opsizer/ | the sizing tool (netlist template, layout generator, guard-ring check, loop-gain arithmetic) |
+| opsizer/ | the sizing tool (design and refine steps, netlist template, guard-ring and matching checks, loop-gain arithmetic) |
+| opsizer/layout/ | the layout generator: the engine (canvas, rows, passives, routing, LEF) and the opamp1 floorplan in opamp1.py |
 | benches/ | ngspice testbenches that signoff runs on the extracted netlist, their shared starting guesses (opamp1.nodeset), and input_range.sp, which `make input-range` runs on the schematic |
 | rtl/ | the control logic (fractal, phases, rotate3, invswap) and the triple sum and sinc4 filter, with Icarus testbenches in rtl/tb/ |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
