@@ -20,7 +20,7 @@ design: build/opamp1/design.toml
 build/opamp1/design.toml: designs/opamp1.toml signoff/opamp1.limits.toml build/gmid/done opsizer/design.py opsizer/loopgain.py
 	$(PYTHON) -m opsizer design designs/opamp1.toml signoff/opamp1.limits.toml build/gmid $@
 
-# Not part of make test: a run of the default budget takes about ten minutes on 6 cores.
+# Not part of make test: a run of the default budget takes about seven minutes on 6 cores.
 REFINE_EVALUATIONS ?= 12
 REFINE_SEED ?= 1
 refine: build/opamp1/refined.toml

@@ -124,3 +124,11 @@ These cases were found in the signed-off design, by simulation of the schematic 
      - The input common-mode range was not written down.
      - not a fault: the sizing notes give it from ``make input-range``.
      - tests/test_input_range.py compares the edges at tt, 27 C with a hand estimate from the operating point.
+   * - B7
+     - In the first common-centroid layout (commit 6d7b072) the phase margin after extraction fell from 70.2 to 61.0 deg at ff, 27 C. The trunks of o1p and o1n ran side by side, with 19.3 fF between them and 12.3 fF from each to the opposite output. With the coupling capacitors of o1p and o1n removed from a copy of that extracted netlist, the loop bench read 70.5 deg.
+     - o1p, o1n, the outputs, xp, xn, pp and pn keep an empty trunk column on each side, and crossings of a pair lie in two bands with an empty lane between them. The pMOS cascodes sit next to the nMOS cascodes, which shortens o1p and o1n.
+     - the phase_margin row after R and C extraction, and ``opsizer symmetry`` on o1p/o1n (figures in the sizing notes, section Layout).
+   * - B8
+     - Unity feedback at ss, 0 C has a second operating point with both outputs near 0.98 V, where the first stage is starved. The design step's saturation run found it when it started without guesses, and reported the margins of that state.
+     - The saturation run includes benches/opamp1.nodeset, like every bench, and the design and refine steps refuse an operating point whose outputs are more than a small window from vcm.
+     - tests/test_design.py (an operating point off vcm is refused); the powerup benches start from zero and settle at vcm at every point.

@@ -1,9 +1,9 @@
 opamp1 sizing
 =============
 
-opamp1 is the first-integrator opamp of the incremental converter: a fully differential two-stage amplifier from 3.3 V with thick-oxide devices only, rppd resistors and cap_cmim capacitors. Its sizes in designs/opamp1.sizes.toml come from the design step (``opsizer design``), promoted with ``make promote-design``. It is signed off after R and C extraction at nine points (tt, ss and ff at 0, 27 and 85 C, with the wcs and bcs passives at ss and ff).
+opamp1 is the first-integrator opamp of the incremental converter: a fully differential two-stage amplifier from 3.3 V with thick-oxide devices only, rppd resistors and cap_cmim capacitors. Its sizes in designs/opamp1.sizes.toml come from the design step (``opsizer design``), promoted with ``make promote-design``. The refine step found a design that meets every target on the schematic at 45 uA, but its outputs latch at ground after a slow supply ramp, so the design-step sizes stay (section Refine step). It is signed off after R and C extraction at nine points (tt, ss and ff at 0, 27 and 85 C, with the wcs and bcs passives at ss and ff).
 
-The table gives the worst figure of every row after extraction, from the sign-off run inside ``.ci/run`` on a clean clone of commit 813d869 on 2 cores (SIGNOFF PASS).
+The table gives the worst figure of every row after extraction, from ``signoff run signoff/opamp1.toml`` at commit 642215d on 3 cores (SIGNOFF PASS, the three faults caught).
 
 .. list-table::
    :header-rows: 1
@@ -14,47 +14,47 @@ The table gives the worst figure of every row after extraction, from the sign-of
      - Where
    * - dc_gain
      - 90 dB or more
-     - 100.8 dB
+     - 99.8 dB
      - ff, 85 C
    * - unity_gain_bandwidth
      - 3 MHz or more
-     - 3.61 MHz
+     - 3.69 MHz
      - ss, 85 C
    * - phase_margin
      - 60 deg or more
-     - 70.2 deg
+     - 65.6 deg
      - ff, 27 C
    * - gain_margin
      - 6 dB or more
-     - 10.1 dB
+     - 9.0 dB
      - ff, 85 C
    * - input_noise
      - 25 nV/rtHz or less
-     - 19.8 nV/rtHz
+     - 19.7 nV/rtHz
      - ss, 85 C
    * - cmfb_phase_margin
      - 45 deg or more
-     - 68.0 deg
+     - 67.5 deg
      - ff, 85 C
    * - cmfb_gain_margin
      - 6 dB or more
-     - 12.6 dB
+     - 13.5 dB
      - ff, 85 C
    * - supply_current
      - 100 uA or less
-     - 73.6 uA
+     - 74.2 uA
      - ff, 85 C
    * - offset_sigma (stretch)
      - 1 mV or less
-     - 0.926 mV
+     - 0.723 mV
      - tt, 27 C, sigma of 30 samples
    * - area (stretch)
      - 30000 um2 or less
-     - 29477 um2
+     - 26995 um2
      - bounding box
    * - output_swing (stretch)
      - 4 V or more
-     - 5.56 V
+     - 5.44 V
      - ff, 85 C
 
 Circuit
@@ -86,12 +86,123 @@ Circuit
    * - total
      - 73
 
-The supply current after extraction is 73.4 to 73.6 uA over the nine points, against the 100 uA limit.
+The supply current after extraction is 73.7 to 74.2 uA over the nine points, against the 100 uA limit.
+
+Layout
+------
+
+opsizer/layout/opamp1.py places opamp1 as face-to-face row pairs about one vertical axis, and the engine in opsizer/layout (canvas, rows, passives, routing, LEF) draws them with the kit's SG13_dev PCells. Every matched pair is split over the two rows of a pair that face each other across one channel of drains and sources. The p device sits left of the axis in the lower row and right of it in the upper row, and each row is the mirror image of its left half with the devices and nets of each pair exchanged. So each pair has a common centroid on the axis, and each differential net is routed as the mirror image of its partner. From the bottom up the row pairs hold:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row pair
+     - Devices
+   * - input pair
+     - XIP and XIN in AABB units with the tail shared at both ends of every unit, inside a ptap guard ring; the dummies share diffusion with the end fingers
+   * - sinks
+     - XSP and XSN, with the tail XT in the middle
+   * - output sinks and bias
+     - XKP and XKN, the error tails XE0 and XE5, with XB1, XB0 and XB3 in the middle
+   * - negative conductance
+     - XGP and XGN with XNP and XNN, then the triode devices XRP and XRN in two single rows
+   * - nMOS cascodes
+     - XCP and XCN with the error pair XE1 and XE2, the vcn diodes XB6 and XB7 in the middle and the degeneration string on both ends
+   * - pMOS cascodes
+     - XPCP and XPCN, the second stage XOP and XON and the error loads XE3 and XE4, with XB4 and XB8 in the middle
+   * - pMOS loads
+     - XFP and XFN with XLP and XLN, with XB2 and XB5 in the middle
+
+The sense resistors lie above the pMOS block in one serpentine per side. The Ahuja capacitors lie over the rows, the p column left of the axis, so xp and xp's capacitor meet near the cascode rows. The input trunks have a vss shield on each side, and no signal trunk crosses the input pair. The high-impedance nodes o1p and o1n, the outputs, xp, xn, pp and pn keep an empty trunk column on each side.
+
+Two own checks hold the layout to this, and both run in ``make test`` (``make matching``). ``opsizer placement`` reads the GDS, finds the centroid of each device of a matched pair from its PCell instances, and requires the two within 1 um. ``opsizer symmetry`` reads the extracted netlist that signoff writes and requires the wiring capacitance of each differential net pair (inp/inn, xp/xn, o1p/o1n, outp/outn, pp/pn) to agree within 2% or 1 fF, whichever is larger. Each was compared once with a hand count on a small layout or netlist built in its test (tests/test_matching.py).
+
+The tables compare the layout of commit 813d869 (the input pair alone common-centroid) with the current one, both read by the same checks. The earlier layout was read after a one-line change that names its PCell instances, so that the placement check can find them; the devices did not move.
+
+.. list-table:: centroid separation of each matched pair (um)
+   :header-rows: 1
+
+   * - Pair
+     - 813d869
+     - now
+   * - XCP/XCN
+     - 41.5
+     - 0.000
+   * - XE0/XE5
+     - 72.8
+     - 0.000
+   * - XE1/XE2
+     - 9.3
+     - 0.000
+   * - XE3/XE4
+     - 27.3
+     - 0.000
+   * - XFP/XFN
+     - 52.6
+     - 0.000
+   * - XGP/XGN
+     - 80.7
+     - 0.000
+   * - XIP/XIN
+     - 0.0
+     - 0.000
+   * - XKP/XKN
+     - 37.8
+     - 0.000
+   * - XLP/XLN
+     - 52.6
+     - 0.000
+   * - XNP/XNN
+     - 30.5
+     - 0.000
+   * - XOP/XON
+     - 36.3
+     - 0.000
+   * - XPCP/XPCN
+     - 51.9
+     - 0.000
+   * - XSP/XSN
+     - 40.2
+     - 0.000
+
+.. list-table:: wiring capacitance of each differential net pair (fF)
+   :header-rows: 1
+
+   * - Pair
+     - 813d869
+     - now
+     - Bound now
+   * - inp/inn
+     - 44.23 / 39.39
+     - 47.26 / 47.26
+     - 1.00
+   * - xp/xn
+     - 126.51 / 115.64
+     - 236.50 / 241.13
+     - 4.82
+   * - o1p/o1n
+     - 20.50 / 20.21
+     - 41.11 / 41.43
+     - 1.00
+   * - outp/outn
+     - 60.52 / 63.49
+     - 100.40 / 100.88
+     - 2.02
+   * - pp/pn
+     - 22.55 / 22.64
+     - 41.06 / 41.86
+     - 1.00
+
+Both "now" columns were read at commit 642215d with the design-step sizes (``make matching`` after ``signoff run signoff/opamp1.toml``). Every pair meets its bound, xp/xn with the least room. xp and xn carry about twice the wiring capacitance of the old layout, because the capacitors now lie over the rows: 112 and 108 fF of it are to vss, and about 21 fF to the output of the same side. Both are low-impedance nodes (the cascode sources), and the margins above were read with this capacitance in the netlist.
+
+The same sign-off run read an offset sigma of 0.723 mV over the 30 fixed-seed samples of the offset_sigma row (mean +0.013 mV, worst sample -1.626 mV), against 0.926 mV (mean -0.206 mV, worst -2.310 mV) for the layout of commit 813d869. The sizes and the seeds were the same, so the change is the layout's. The schematic reads 0.715 mV with these seeds, so what remains is almost all device mismatch.
+
+The new layout first cost 9 deg of phase margin after extraction (61.0 deg at ff, 27 C at commit 6d7b072, against 70.2 deg at 813d869), because o1p and o1n ran in adjacent trunks (design review B7). With the spaced trunks the worst phase margin is 65.6 deg and the gain margin 9.02 dB (ff, 85 C), at 26995 um^2. Removing every coupling capacitor of o1p and o1n from a copy of the extracted netlist gives about 70.6 deg, so the remaining wiring of the first-stage outputs still costs about 5 deg.
 
 After extraction
 ----------------
 
-The layout is clean in the kit's DRC and matches the schematic in LVS. Its bounding box is 29477 um^2. signoff extracts wiring resistance and capacitance and runs every bench on that netlist. The table gives the design step's prediction beside the extracted figure at each point, from the same run.
+The layout is clean in the kit's DRC and matches the schematic in LVS. Its bounding box is 26995 um^2. signoff extracts wiring resistance and capacitance and runs every bench on that netlist. The table gives the design step's prediction beside the extracted figure at each point, from the same run.
 
 .. list-table:: predicted / after extraction
    :header-rows: 1
@@ -106,86 +217,86 @@ The layout is clean in the kit's DRC and matches the schematic in LVS. Its bound
      - CM GM (dB)
      - IDD (uA)
    * - tt, 0 C
-     - 106.4 / 104.7
-     - 4.80 / 4.79
-     - 68.1 / 71.5
-     - 10.3 / 10.5
-     - 15.9 / 15.8
-     - 70.4 / 72.3
-     - 11.4 / 14.1
-     - 73.0 / 73.5
+     - 106.4 / 103.7
+     - 4.80 / 4.89
+     - 68.1 / 67.4
+     - 10.3 / 9.4
+     - 15.9 / 15.7
+     - 70.4 / 72.2
+     - 11.4 / 15.3
+     - 73.0 / 73.8
    * - tt, 27 C
-     - 105.1 / 103.9
-     - 4.56 / 4.55
-     - 68.2 / 71.4
-     - 10.3 / 10.4
-     - 17.0 / 16.9
-     - 70.2 / 71.9
-     - 11.3 / 13.9
-     - 73.0 / 73.5
+     - 105.1 / 102.9
+     - 4.56 / 4.66
+     - 68.2 / 67.3
+     - 10.3 / 9.3
+     - 17.0 / 16.8
+     - 70.2 / 71.7
+     - 11.3 / 15.0
+     - 73.0 / 73.9
    * - tt, 85 C
-     - 102.9 / 102.2
-     - 4.06 / 4.06
-     - 68.5 / 71.4
-     - 10.2 / 10.4
-     - 19.6 / 19.4
-     - 69.7 / 71.4
-     - 10.9 / 13.6
-     - 73.0 / 73.5
+     - 102.9 / 101.4
+     - 4.06 / 4.16
+     - 68.5 / 67.4
+     - 10.2 / 9.3
+     - 19.6 / 19.3
+     - 69.7 / 71.0
+     - 10.9 / 14.6
+     - 73.0 / 74.0
    * - ss, 0 C
-     - 107.3 / 105.8
-     - 4.28 / 4.26
-     - 69.3 / 72.3
-     - 10.5 / 10.7
+     - 107.3 / 104.8
+     - 4.28 / 4.34
+     - 69.3 / 68.7
+     - 10.5 / 9.7
      - 16.2 / 16.1
-     - 73.2 / 74.7
-     - 12.4 / 15.1
-     - 73.0 / 73.4
+     - 73.2 / 74.6
+     - 12.4 / 16.3
+     - 73.0 / 73.7
    * - ss, 27 C
-     - 106.0 / 104.9
-     - 4.07 / 4.04
-     - 69.3 / 72.3
-     - 10.4 / 10.7
-     - 17.4 / 17.3
-     - 72.9 / 74.5
-     - 12.2 / 14.9
-     - 73.0 / 73.4
+     - 106.0 / 104.0
+     - 4.07 / 4.13
+     - 69.3 / 68.7
+     - 10.4 / 9.6
+     - 17.4 / 17.2
+     - 72.9 / 74.3
+     - 12.2 / 16.0
+     - 73.0 / 73.7
    * - ss, 85 C
-     - 103.8 / 103.3
-     - 3.62 / 3.61
-     - 69.7 / 72.3
-     - 10.4 / 10.7
-     - 20.0 / 19.8
-     - 72.6 / 74.0
-     - 11.9 / 14.5
-     - 73.0 / 73.4
+     - 103.8 / 102.6
+     - 3.62 / 3.69
+     - 69.7 / 68.7
+     - 10.4 / 9.6
+     - 20.0 / 19.7
+     - 72.6 / 73.6
+     - 11.9 / 15.6
+     - 73.0 / 73.9
    * - ff, 0 C
-     - 105.4 / 103.4
-     - 5.45 / 5.44
-     - 66.4 / 70.3
-     - 10.1 / 10.2
-     - 15.6 / 15.5
-     - 66.9 / 69.1
-     - 10.3 / 13.1
-     - 73.0 / 73.6
+     - 105.4 / 102.2
+     - 5.45 / 5.55
+     - 66.4 / 65.7
+     - 10.1 / 9.1
+     - 15.6 / 15.4
+     - 66.9 / 69.0
+     - 10.3 / 14.1
+     - 73.0 / 74.0
    * - ff, 27 C
-     - 104.2 / 102.5
-     - 5.17 / 5.16
-     - 66.5 / 70.2
-     - 10.1 / 10.1
-     - 16.7 / 16.6
-     - 66.6 / 68.7
-     - 10.2 / 12.9
-     - 73.0 / 73.6
+     - 104.2 / 101.4
+     - 5.17 / 5.29
+     - 66.5 / 65.6
+     - 10.1 / 9.1
+     - 16.7 / 16.5
+     - 66.6 / 68.5
+     - 10.2 / 13.9
+     - 73.0 / 74.1
    * - ff, 85 C
-     - 101.9 / 100.8
-     - 4.62 / 4.61
-     - 66.8 / 70.3
-     - 10.0 / 10.1
-     - 19.2 / 19.0
-     - 66.0 / 68.0
-     - 9.9 / 12.6
-     - 73.0 / 73.6
+     - 101.9 / 99.8
+     - 4.62 / 4.73
+     - 66.8 / 65.7
+     - 10.0 / 9.0
+     - 19.2 / 18.9
+     - 66.0 / 67.5
+     - 9.9 / 13.5
+     - 73.0 / 74.2
    * - limit
      - 90 or more
      - 3 or more
@@ -196,7 +307,7 @@ The layout is clean in the kit's DRC and matches the schematic in LVS. Its bound
      - 6 or more
      - 100 or less
 
-Every bench reaches its operating point by Newton's method from the starting guesses in benches/opamp1.nodeset, at every point, without gmin or source stepping and without the transient fallback. Two kinds of operating point take ngspice's dynamic gmin stepping instead, which completes: the first one of the swing bench at the ss and ff corners, and the one at t = 0 of the four ramp benches, where vdd is still 0 V. The powerup bench starts from zero with ``uic``. The guesses must cover the bias and error-amplifier nodes as well as the signal path. With the bias nodes (vbp, vcp, vcn and the pMOS load nodes) left out, gmin stepping in the loop bench at ss, 0 C once ended on a false solution with etail above 2 kV.
+Every bench reaches its operating point by Newton's method from the starting guesses in benches/opamp1.nodeset, at every point, without gmin or source stepping and without the transient fallback. In the run at commit 642215d two kinds of operating point took ngspice's stepping instead. The first one of the swing bench, whose outputs are pulled apart, took dynamic gmin stepping at the ss and ff corners, which completed except at ss, 0 C, where gmin stepping failed and source stepping completed. The one at t = 0 of a ramp bench, where vdd is still 0 V, took dynamic gmin stepping at five of the 24 ramp runs, which completed. None took the transient fallback. The powerup bench starts from zero with ``uic``. The guesses must cover the bias and error-amplifier nodes as well as the signal path. With the bias nodes (vbp, vcp, vcn and the pMOS load nodes) left out, gmin stepping in the loop bench at ss, 0 C once ended on a false solution with etail above 2 kV.
 
 Supply wiring and the common-mode loop
 --------------------------------------
@@ -208,7 +319,7 @@ The first layout routed vdd and vss as one net each, with single vias and 0.26 u
 
 Together these closed a second, positive common-mode loop of about 48 dB around the CMFB. An open-loop run at 10 mHz on the extracted netlist (tt, 27 C, our own deck with the CMFB path broken by 1e12 H) read the forward gain from cmfb_in to the output common mode at 83.6 dB with its sign reversed. With the sources of XOP, XON, XKP, XKN, XGP, XGN, XE0, XE3 and XE4 moved onto the ideal supply pins in a copy of that netlist, it read 132.3 dB with the right sign, as the C-only netlist does, although every other wiring resistor stayed.
 
-The layout now draws each supply as branches that meet only at the pin. The output stage (XOP, XON, XKP, XKN, XGP, XGN) and the error amplifier (XE0, XE5, XE3, XE4) have branches of their own, and the bias diodes sit on the core branch with the devices they feed. Each branch has a 2 um Metal4 trunk and rails of two track widths with via arrays, and the trunks end on a Metal5 bar that carries the pin label. Gates tied to vdd and the clamp XB8, which carry no current at the operating point, are drawn as signal wires. In the run above the common-mode loop gain at 10 mHz is 121.6 dB at -1.6 deg at tt, 27 C (121.0 to 121.9 dB at the other corners' extremes), and the cmloop bench reads its margins from 10 mHz up at every point (table above). The same change took the differential output of the extracted netlist in unity feedback from 28.5 uV to 0.01 uV at tt, 27 C, without mismatch.
+The layout now draws each supply as branches that meet only at the pin. The output stage (XOP, XON, XKP, XKN, XGP, XGN) and the error amplifier (XE0, XE5, XE3, XE4) have branches of their own, and the bias diodes sit on the core branch with the devices they feed. Each branch has a 2 um Metal4 trunk and rails of two track widths with via arrays, and the trunks end on a Metal5 bar that carries the pin label. Gates tied to vdd and the clamp XB8, which carry no current at the operating point, are drawn as signal wires. In the sign-off run at commit 813d869 the common-mode loop gain at 10 mHz is 121.6 dB at -1.6 deg at tt, 27 C (121.0 to 121.9 dB at the other corners' extremes), and the cmloop bench reads its margins from 10 mHz up at every point (table above). The same change took the differential output of the extracted netlist in unity feedback from 28.5 uV to 0.01 uV at tt, 27 C, without mismatch.
 
 Operating points
 ----------------
@@ -234,11 +345,11 @@ Four benches hold the ramps, each with ibias from its own 3.3 V supply, because 
    * - Bench
      - Case
      - Points
-     - Worst after extraction
+     - Worst after extraction, commit 642215d
    * - powerup_slow
      - 1 ms ramp, ibias and vcm present, 20 nA kicks every 25 us from vdd = 1.57 V
      - nine
-     - 0.27 mV during the ramp
+     - 0.26 mV during the ramp
    * - powerup_slow_vcm
      - the same with vcm ramped along
      - nine
@@ -246,22 +357,22 @@ Four benches hold the ramps, each with ibias from its own 3.3 V supply, because 
    * - powerup_fast
      - 1 us ramp, ibias present
      - tt 27 C, ss 85 C, ff 0 C
-     - 1.4e-05 mV at the end
+     - 1.6e-04 mV at the end
    * - powerup_late_bias
      - 1 us ramp, ibias switched on 20 us later
      - tt 27 C, ss 85 C, ff 0 C
-     - 1.4e-05 mV at the end
+     - 1.6e-04 mV at the end
 
 The 1 us cases end in the same state as the powerup bench, which runs at all nine points, so they run at the three corners only. The slow ramps run at all nine points, because the window where the cascodes are starved moves with both thresholds.
 
 Offset, swing and noise
 -----------------------
 
-The offset bench reads the differential output in unity feedback of one mismatch sample. Over the 30 fixed-seed samples of the offset_sigma row at tt, 27 C after extraction, the mean is -0.206 mV, the sigma 0.926 mV (sample standard deviation) and the worst sample -2.310 mV. On the schematic (``signoff sim signoff/opamp1.toml offset --samples 30 --schematic`` at the same commit) the same seeds gave a mean of -0.094 mV, a sigma of 0.715 mV and a worst sample of +1.471 mV. The extracted netlist draws each finger as a device of its own, so the mismatch draws of the two netlists are not the same numbers. The row is a stretch row at 1 mV and is met, with little margin.
+The offset bench reads the differential output in unity feedback of one mismatch sample. Over the 30 fixed-seed samples of the offset_sigma row at tt, 27 C after extraction (the run at commit 642215d), the mean is +0.013 mV, the sigma 0.723 mV (sample standard deviation) and the worst sample -1.626 mV. On the schematic (``signoff sim signoff/opamp1.toml offset --samples 30 --schematic`` at commit 813d869, the same sizes) the same seeds gave a mean of -0.094 mV, a sigma of 0.715 mV and a worst sample of +1.471 mV. The extracted netlist draws each finger as a device of its own, so the mismatch draws of the two netlists are not the same numbers. The row is a stretch row at 1 mV and is met. The layout of commit 813d869, with only the input pair common-centroid, read 0.926 mV (section Layout).
 
-The swing bench steps the DC differential output of the open-loop set-up and reads the incremental gain at 1 Hz, bisecting each edge of the range where it stays at or above 80 dB to 7.8 mV. The range is 5.56 to 5.72 V over the nine points. In runs on the schematic at tt 27 C, ss 85 C and ff 0 C, XOP leaves saturation first at the upper edge, at about 2.6 V of differential output, and the gain crosses 80 dB near 2.84 V as XKN and XGN reach their saturation voltage. The lower edge mirrors it.
+The swing bench steps the DC differential output of the open-loop set-up and reads the incremental gain at 1 Hz, bisecting each edge of the range where it stays at or above 80 dB to 7.8 mV. The range is 5.44 to 5.58 V over the nine points. In runs on the schematic at tt 27 C, ss 85 C and ff 0 C, XOP leaves saturation first at the upper edge, at about 2.6 V of differential output, and the gain crosses 80 dB near 2.84 V as XKN and XGN reach their saturation voltage. The lower edge mirrors it.
 
-The noise bench reads the input-referred density at 10 Hz, 1 kHz and 100 kHz in the open-loop set-up. At tt, 27 C after extraction it reads 981 nV/rtHz at 10 Hz, 92.3 nV/rtHz at 1 kHz and 16.9 nV/rtHz at 100 kHz. Fitted as W + K / f through the 1 kHz and 100 kHz figures, the flicker part equals the white floor of about 14 nV/rtHz near 41 kHz.
+The noise bench reads the input-referred density at 10 Hz, 1 kHz and 100 kHz in the open-loop set-up. At tt, 27 C after extraction it reads 982 nV/rtHz at 10 Hz, 92.4 nV/rtHz at 1 kHz and 16.8 nV/rtHz at 100 kHz. Fitted as W + K / f through the 1 kHz and 100 kHz figures, the flicker part equals the white floor of about 14 nV/rtHz near 41 kHz.
 
 Input common-mode range
 -----------------------
@@ -307,7 +418,7 @@ So the input common mode may lie between 1.03 V (tail, ss, 0 C) and 2.02 V (inpu
 Design step
 -----------
 
-``opsizer design designs/opamp1.toml signoff/opamp1.limits.toml build/gmid build/opamp1/design.toml`` keeps the topology, the branch currents and the unit devices, and chooses five sizes from the targets of designs/opamp1.toml. Every target lies at or inside its limit, and the step refuses one that does not.
+``opsizer design designs/opamp1.toml signoff/opamp1.limits.toml build/gmid build/opamp1/design.toml`` keeps the topology, the branch currents and the unit devices, and chooses five sizes from the targets of designs/opamp1.toml. Every target lies at or inside its limit, and the step refuses one that does not. A target that its own prediction misses at any point stops it with exit 1 and no output file, with the target, the figure and the point in the message. The kit comes from the limits file, must match PDK and must lie under PDK_ROOT.
 
 .. list-table::
    :header-rows: 1
@@ -385,6 +496,161 @@ The agreement test (tests/test_agreement.py) renders build/opamp1/design.toml an
 The same test halves gm1 in a copy of the prediction inputs, which must fail at least the noise tolerance.
 
 The step also predicts the phase margin with the Ahuja capacitors halved: 46.9 to 53.1 deg over the nine points. The planted fault tests/faults/ahuja_cap_halved.patch removes one of the two cmim units per side, and in the run above it failed phase_margin. The input pair shrunk to 1.78 um fingers (tests/faults/input_pair_quarter.patch) failed input_noise, and the Metal5 bar from outp to outn (tests/faults/output_short.patch) failed lvs.
+
+Refine step
+-----------
+
+The design step keeps the branch currents, the mirror unit and most lengths as written in designs/opamp1.toml, so it never sizes the supply current. ``opsizer refine`` starts from its result and chooses 17 variables inside the bounds of [refine.bounds] in designs/opamp1.toml: the reference count of the bias diode XB0 (which sets the unit current, ibias / reference), the tail, sink, output-sink, error-tail and bias-branch currents, the finger count of the negative-conductance tails, the lengths of the input pair, the cascodes and both unit devices, the finger widths of the input pair and the cascode, the Ahuja capacitor side, the second-stage width and the triode length. Every current is drawn as a whole count of the unit device, and the netlist's multipliers follow from it. opsizer refuses a sizes file whose currents and multipliers disagree. The topology does not change.
+
+The objective is the least supply current with every target of designs/opamp1.toml met at all nine points on the schematic: dc gain, UGB, phase and gain margin, noise, common-mode phase and gain margin, supply current and the 100 mV saturation margin of the design step. Area only breaks ties. One evaluation renders the candidate and runs the ac, loop, cmloop, noise and supply benches and the design step's saturation operating point at the nine points, 54 ngspice runs, one thread each, spread over the cores. A run that fails counts as a failed candidate.
+
+refine is a trust region around the best candidate so far. Inside the box, COBYLA minimises the current on the design step's equations, corrected at each point and figure by what ngspice read at the box's centre (the saturation margins are moved by the change of each device's headroom, which the equations give as a sum of gate voltages). The cheapest rounding of the currents to whole unit devices that the corrected model still passes is simulated. A better candidate doubles the box, a worse one halves it, and a box that has shrunk below 1% of the range starts again from the best candidate with a new seeded start point, three times at most. The budget is a count of batches, never a time. ``make refine`` runs 12 batches with seed 1 (about seven minutes on six cores), and ``make promote-refined`` makes its result the committed sizes.
+
+The blind optimiser is the same COBYLA from a seeded random point inside the same bounds, on ngspice alone, with no design-step start and no equations. Both were given 16 batches (864 ngspice runs) at seeds 1, 2 and 3, with the commands that ``make refine-study STUDY_EVALUATIONS=16`` runs, six at a time with ``--jobs 1``, at commit 642215d. ``opsizer study`` made the table from their history files. A run reaches refine's best when its best feasible current comes within 2% of it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Method
+     - Seed
+     - Least current meeting every target
+     - Worst margin of that candidate, or of the best one
+     - ngspice runs to within 2% of 45.39 uA
+   * - refine
+     - 1
+     - 45.39 uA
+     - +0.175
+     - 324
+   * - refine
+     - 2
+     - 46.06 uA
+     - +0.171
+     - 216
+   * - refine
+     - 3
+     - 45.53 uA
+     - +0.126
+     - 756
+   * - blind
+     - 1
+     - none
+     - -10.0 (the loop bench reads positive feedback at tt, 0 C)
+     - not reached
+   * - blind
+     - 2
+     - none
+     - -2.29 (saturation margin at ff, 85 C)
+     - not reached
+   * - blind
+     - 3
+     - none
+     - -1.25 (UGB at ss, 85 C)
+     - not reached
+
+Refine reached 46.29 uA or less after 432 ngspice runs on the mean of its three seeds. No blind run found a candidate that meets every target within 864 runs, so the ratio of runs needed is more than 2.0. The margin is normalised per target (10 dB of gain, 1 MHz, 10 deg, 3 dB of gain margin, 2 nV/rtHz, 10 uA, 100 mV), so -1 is a miss of one such unit. The start, the design step's result, read 73.52 uA with every target met.
+
+The refined design
+~~~~~~~~~~~~~~~~~~
+
+``make promote-refined REFINE_SEED=3 REFINE_EVALUATIONS=16`` reproduced seed 3's result exactly, and we laid it out and signed it off in a separate work tree of commit 642215d (``make promote``, ``tests/faults/make_patches.py``, then ``signoff run signoff/opamp1.toml`` on 6 cores). Seed 3 was taken over seed 1, 0.14 uA cheaper, because its gain margin on the schematic is 8.20 dB against 8.00 dB, and extraction costs about 1.7 dB of it. Its tail is 16 uA, the sinks 2 uA, the loads 4 + 6 uA and the second stage 6.3 uA per side, with a 116.64/1.8 um input pair in 9.72 um fingers, a 70.72/0.5 um cascode, a 5/1 um second stage and two 44.6 um cmim units per side.
+
+.. list-table:: worst figure of each row after extraction
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Design step
+     - Refined (seed 3)
+   * - dc_gain
+     - at least 90 dB
+     - 99.816 dB (ff temp=85)
+     - 103.69 dB (ff temp=85)
+   * - unity_gain_bandwidth
+     - at least 3 MHz
+     - 3.6946 MHz (ss temp=85)
+     - 3.7919 MHz (ss temp=85)
+   * - phase_margin
+     - at least 60 deg
+     - 65.608 deg (ff temp=27)
+     - 70.046 deg (ff temp=0)
+   * - gain_margin
+     - at least 6 dB
+     - 9.0179 dB (ff temp=85)
+     - 7.1653 dB (ff temp=85)
+   * - input_noise
+     - at most 25 nV/rtHz
+     - 19.669 nV/rtHz (ss temp=85)
+     - 19.327 nV/rtHz (ss temp=85)
+   * - cmfb_phase_margin
+     - at least 45 deg
+     - 67.511 deg (ff temp=85)
+     - 83.713 deg (ff temp=85)
+   * - cmfb_gain_margin
+     - at least 6 dB
+     - 13.546 dB (ff temp=85)
+     - 22.161 dB (ff temp=85)
+   * - supply_current
+     - at most 100 uA
+     - 74.2 uA (ff temp=85)
+     - 45.118 uA (ff temp=85)
+   * - offset_sigma
+     - at most 1 mV
+     - 0.72274 mV (tt, sigma of 30 samples)
+     - 0.96521 mV (tt, sigma of 30 samples)
+   * - area
+     - at most 30000 um2
+     - 26995 um2 (the bounding box of opamp1)
+     - 25686 um2 (the bounding box of opamp1)
+   * - output_swing
+     - at least 4 V
+     - 5.4374 V (ff temp=85)
+     - no figure
+   * - powerup_differential
+     - at most 10 mV
+     - 0.00015892 mV (ff temp=0)
+     - 8.9512e-05 mV (ff temp=85)
+   * - powerup_common_mode
+     - at least -50, at most 50 mV
+     - 45.179 mV (ss temp=0)
+     - -59.503 mV (ss temp=0), missed
+   * - slow_ramp_differential
+     - at most 10 mV
+     - 0.2647 mV (ff temp=85)
+     - 0.35182 mV (ss temp=85)
+   * - slow_ramp_settled
+     - at most 10 mV
+     - 0.00015958 mV (ff temp=0)
+     - 2.0019e-07 mV (ss temp=0)
+   * - slow_ramp_common_mode
+     - at least -50, at most 50 mV
+     - 45.179 mV (ss temp=0)
+     - -1650 mV (tt temp=0), missed
+   * - slow_ramp_vcm_differential
+     - at most 10 mV
+     - 0.15903 mV (ss temp=85)
+     - 0.35183 mV (ss temp=85)
+   * - slow_ramp_vcm_common_mode
+     - at least -50, at most 50 mV
+     - 45.179 mV (ss temp=0)
+     - -1650 mV (tt temp=0), missed
+   * - fast_ramp_differential
+     - at most 10 mV
+     - 0.00015969 mV (ff)
+     - 8.7612e-05 mV (ff)
+   * - fast_ramp_common_mode
+     - at least -50, at most 50 mV
+     - 40.742 mV (tt)
+     - -55.287 mV (ff), missed
+   * - late_bias_differential
+     - at most 10 mV
+     - 0.00015973 mV (ff)
+     - 8.7497e-05 mV (ff)
+   * - late_bias_common_mode
+     - at least -50, at most 50 mV
+     - 40.742 mV (tt)
+     - -55.287 mV (ff), missed
+
+The refined design meets every locked row of the specification after extraction, with 39% less supply current and 5% less area, and the three faults were caught. It fails five of our own power-up rows, so it is not signed off (SIGNOFF FAIL), and the committed sizes stay those of the design step. After a 1 ms supply ramp its outputs stay at ground at all nine points (common mode 1650 mV below vcm, with and without vcm ramped along), and after the powerup bench the output common mode ends 55 to 60 mV below vcm at the three 0 C points (after the two fast ramps at ff, 0 C), against our limit of 50 mV. The swing bench gave no figure at six of the nine points, and the offset sigma rose to 0.965 mV, so two stretch rows lose their margin as well. refine judges only the targets of designs/opamp1.toml at the operating point, so none of these figures reached it. The power-up benches cost about a minute each, and a refine that keeps them would need a cheaper test of the latched state first.
 
 First cut
 ---------

@@ -339,3 +339,36 @@ def test_written_design_refuses_misses(tmp_path):
     with pytest.raises(design.DesignError, match="ugb_mhz: predicted 3.41 at ss_85"):
         design.write({}, result, out, "opsizer design")
     assert not list(tmp_path.iterdir())
+
+
+class OnePoint:
+    """Stands in for the Designer at tt, 27 C, with the load of the real targets."""
+
+    def __init__(self):
+        # load_targets also chooses the kit from the limits file
+        self.spec = design.load_targets(TARGETS, LIMITS)[0]
+        self.points = [{"corner": "tt", "process": "tt", "temp": 27.0, "res": "typ", "cap": "typ"}]
+
+
+def printed_op(outp, outn):
+    devices = design.saturated_devices(netlist.render(TARGETS))
+    lines = [f"v(outp) = {outp}", f"v(outn) = {outn}"]
+    lines += [f"@n.xdut.{name.lower()}.n{model}[{quantity}] = {value}" for name, model in devices
+              for quantity, value in (("vds", 1.0), ("vdss", 0.5))]
+    return "\n".join(lines)
+
+
+# The second unity-feedback state at ss, 0 C has both outputs near 0.98 V, and its margins mean nothing.
+@pytest.mark.parametrize("shift, refused", [(0.0, False), (0.099, False), (-0.099, False), (0.101, True),
+                                            (-0.101, True), (-0.67, True)])
+def test_saturation_point_off_vcm_is_refused(tmp_path, monkeypatch, shift, refused):
+    designer = OnePoint()
+    vcm = designer.spec["load"]["vcm"]
+    monkeypatch.setattr(gmid, "_ngspice", lambda deck, folder: printed_op(vcm + shift, vcm))
+    table = sizes.load(ROOT / "designs" / "opamp1.sizes.toml")
+    if refused:
+        with pytest.raises(design.DesignError, match="from vcm"):
+            design.saturation(designer, table, tmp_path)
+    else:
+        margins = design.saturation(designer, table, tmp_path)
+        assert margins["tt_27"]["XIP"] == pytest.approx(500.0)

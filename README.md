@@ -23,7 +23,7 @@ opsizer runs from the repository's root as `python3 -m opsizer STEP ...` (for ex
 | `make test` | the unit tests (pytest) and the same sign-off |
 | `make design` | the gm/ID tables (build/gmid) and the design step (build/opamp1/design.toml) |
 | `make promote-design` | hand target: makes the design step's result the committed sizes, designs/opamp1.sizes.toml |
-| `make refine` | refine from the design step's result into build/opamp1/refined.toml (not part of `make test`; about ten minutes on 6 cores at the default budget of 12 batches) |
+| `make refine` | refine from the design step's result into build/opamp1/refined.toml (not part of `make test`; about seven minutes on 6 cores at the default budget of 12 batches) |
 | `make promote-refined` | hand target: makes refine's result the committed sizes |
 | `make refine-study` | refine against the blind optimiser over three seeds at one budget, with the comparison table |
 | `make matching` | the placement and symmetry checks (also part of `make test`) |
