@@ -1,7 +1,8 @@
 CI time budget
 ==============
 
-CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cores. Each stage below was timed with ``taskset -c 0,1`` on this machine. The whole ``.ci/run`` took 924 s (15 min 24 s) on a clean clone of commit 813d869 with an empty HOME and the locked files beside it (``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run``), and ``make test`` inside it 922 s.
+CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cores. Each stage below was timed with two cores of this machine. The whole ``.ci/run`` took 1910 s (31 min 50 s) on a clean clone of commit 9724d02 with an empty HOME and the locked files beside it (``CI=true HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run``, while another job used two other cores), and ``make test`` inside it 1907 s.
+
 
 .. list-table::
    :header-rows: 1
@@ -12,31 +13,31 @@ CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cor
      - Run
    * - installs (pip, packages already present)
      - 5 min
-     - under 2 s
-     - ``.ci/run`` pip step, commit 813d869
-   * - gm/ID tables (18 sweeps with their noise points) and the design step
+     - under 3 s
+     - ``.ci/run`` pip step, commit 9724d02
+   * - gm/ID tables (18 sweeps with their noise points), the design step and the views
      - 5 min
-     - 195 s and 37 s
-     - ``make gmid`` at commit 2a8c97c (the sweeps have not changed since), and ``opsizer design`` at commit db86a61
+     - about 300 s
+     - ``make test`` at commit 9724d02, less the tests and the sign-off
    * - own tests and RTL
      - 5 min
-     - 41 s
-     - ``python3 -m pytest -q`` inside ``.ci/run``, commit 813d869 (239 tests, the Icarus testbenches among them)
-   * - layout and views
-     - 2 min
-     - about 2 s
-     - ``make views``, commit 813d869
+     - 136 s
+     - ``python3 -m pytest -q`` inside ``.ci/run``, commit 9724d02 (409 tests, the Icarus testbenches and the refine tests among them)
    * - signoff opamp1 with faults, R and C
      - 25 min
-     - about 625 s
-     - ``signoff run signoff/opamp1.toml`` inside ``.ci/run``, commit 813d869: drc 16 s, lvs 8 s, pex 18 s, spec 519 s (twelve benches), three faults 62 s
+     - about 1454 s
+     - ``signoff run signoff/opamp1.toml`` inside ``.ci/run``, commit 9724d02: drc 20 s, lvs 3 s, pex 20 s, spec 1264 s (twelve benches), three faults 127 s
+   * - placement and symmetry checks
+     - 1 min
+     - under 5 s
+     - ``make matching`` inside ``.ci/run``, commit 9724d02
    * - signoff integrator1 with faults
      - 10 min
      - none yet
      - 
    * - reserve
-     - 8 min
+     - 9 min
      - 
      - 
 
-In that run the ngspice runs of the spec stage added up to 980 s on two cores. The two 1 ms ramps took 382 s of it, the swing bench (28 operating points and ac runs at each point) 275 s, the other power-up benches 194 s and the ac, loop, cmloop, noise, supply and offset benches together 129 s. On a new machine the pip step downloads numpy, jinja2, klayout and pytest, which has not been timed here. The apt step installs only what is missing from the machine image.
+The spec stage grew from 519 s at commit 813d869 to 1264 s. The R and C netlist of the common-centroid layout has 2492 wiring resistors (1043 in the first RC trial at commit 748d4ab), and the power-up benches, which take most of the stage, slowed down with it: in the run above the two 1 ms ramps took 974 s of ngspice time (382 s at 813d869) and the other power-up benches 488 s (194 s). The refine step is not part of CI; its tests are (about 2 minutes of the test stage, with two batches of real ngspice runs). On a new machine the pip step downloads numpy, scipy, jinja2, klayout and pytest, which has not been timed here. The apt step installs only what is missing from the machine image.
