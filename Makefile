@@ -48,6 +48,14 @@ netlist: build/cells/opamp1.spice
 build/cells/opamp1.spice: $(SIZES) opsizer/templates/opamp1.spice.j2 opsizer/netlist.py opsizer/sizes.py
 	$(PYTHON) -m opsizer netlist $(SIZES) $@
 
+# The switched-capacitor network of integrator1, which its bench includes.
+NETWORK_SIZES := designs/integrator1.sizes.toml
+.PHONY: network
+network: build/cells/integrator1.spice
+
+build/cells/integrator1.spice: $(NETWORK_SIZES) opsizer/templates/integrator1.spice.j2 opsizer/netlist.py opsizer/sizes.py
+	$(PYTHON) -m opsizer netlist --cell integrator1 $(NETWORK_SIZES) $@
+
 layout: build/gds/opamp1.gds
 
 build/gds/opamp1.gds: $(SIZES) $(wildcard opsizer/*.py opsizer/layout/*.py) opsizer/templates/opamp1.spice.j2
@@ -55,6 +63,19 @@ build/gds/opamp1.gds: $(SIZES) $(wildcard opsizer/*.py opsizer/layout/*.py) opsi
 
 rtl:
 	$(PYTHON) -m pytest -q tests/test_rtl_control.py tests/test_rtl_filter.py
+
+# The control of integrator1 as a d_cosim library. vlnggen names the library after its first source and
+# writes it, with Verilator's folder, where it runs. It exits 0 even when Verilator fails, so the
+# library is removed first and looked for afterwards.
+CONTROL_SOURCES := rtl/integrator1_control.v rtl/phases.v rtl/fractal.v rtl/rotate3.v rtl/invswap.v
+.PHONY: control
+control: build/integrator1/integrator1_control.so
+
+build/integrator1/integrator1_control.so: $(CONTROL_SOURCES)
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && ngspice vlnggen -- -j 2 --top-module integrator1_control $(abspath $(CONTROL_SOURCES)) > vlnggen.log 2>&1
+	@test -s $@ || { echo "vlnggen built no $@, see $(@D)/vlnggen.log"; exit 1; }
 
 signoff: views
 	signoff run signoff/opamp1.toml

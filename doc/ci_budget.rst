@@ -33,8 +33,8 @@ CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cor
      - ``make matching`` inside ``.ci/run``, commit 9724d02
    * - signoff integrator1 with faults
      - 10 min
-     - none yet
-     - 
+     - not in CI
+     - one run of the integrator1 bench at tt took more than 20 minutes of ngspice (``signoff sim signoff/integrator1.toml integrator1 --corner tt``, one core); the whole sign-off needs three corners and four faults that rerun the bench
    * - reserve
      - 9 min
      - 

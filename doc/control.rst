@@ -15,7 +15,8 @@ phases runs on the rising edge of the fast clock. Once per period it raises its 
    phases  phase_generator (.clock(clock), .reset(reset), .a(a), .b(b), .ad(ad), .bd(bd), .step(step));
    fractal sequence_generator (.clock(~clock), .clear(clear), .step(step), .inv(inv), .index(index));
    rotate3 capacitor_roles (.clock(~clock), .clear(clear), .step(step), .vin_select(vin_select), .vdac_select(vdac_select));
-   invswap exchange (.inv(inv), .ad(ad), .bd(bd), .swap(swap), .swap_n(swap_n), .switch_ad(switch_ad), .switch_bd(switch_bd));
+   invswap exchange (.inv(inv), .ad(ad), .bd(bd), .swap(swap), .swap_n(swap_n), .switch_ad(switch_ad), .switch_bd(switch_bd),
+                     .switch_dac(switch_dac));
 
 phases
 ------
@@ -224,6 +225,8 @@ invswap
 
 invswap is combinational. swap closes the crossed switches at the opamp's input and output terminals and swap_n the straight ones. switch_ad and switch_bd drive the four input switches of Fig. 5. They carry Ad and Bd while INV is low and Bd and Ad while INV is high, so the signal path keeps its sign while the offset is inverted.
 
+switch_dac drives the switches that connect the bottom plates to the DAC voltage. It carries Bd while INV is low and Ad while INV is high, which is the phase that the input leaves free. The DAC charge is therefore exchanged together with the input charge, and the DAC path keeps its sign as well.
+
 .. list-table::
    :header-rows: 1
 
@@ -242,8 +245,78 @@ invswap is combinational. swap closes the crossed switches at the opamp's input 
    * - switch_ad, switch_bd
      - output
      - input switch phases, exchanged while INV is high
+   * - switch_dac
+     - output
+     - DAC switch phase, Bd while INV is low and Ad while INV is high
 
 invswap adds no non-overlap of its own between swap and swap_n. The switch drivers must provide it, because a moment with both switch sets closed would short the opamp outputs.
+
+integrator1_control
+-------------------
+
+integrator1_control is the top module that the mixed-signal runs of the first integrator load through d_cosim. It wires phases, fractal, rotate3 and invswap as the joint testbench does, with S3 at L0 = 4 and the phases at WIDTH = 10, DELAY = 1 and DEAD = 2. A period is then 26 fast cycles, or 2.6 us at the 10 MHz clock of the benches. All five parameters can be overridden, but DEAD must be 2 or more (see below).
+
+Each of the three input capacitors of a side has three bottom-plate switches. in_k connects it to the input and cm_k to the input common mode, both on switch_ad, with vin_select choosing between them. dac_k connects it to the DAC voltage on switch_dac. The top plates are switched by A and B directly. Every enable comes with its complement (suffix _n) for the transmission gates.
+
+The phase enables do not glitch, because each is a flop or a gate of flops whose other inputs move only while the enable is held low. INV and vin_select move in the gap after Bd, where switch_ad and switch_dac are both low.
+
+The terminal swap breaks before it makes. On the falling edge where INV moves, the terminal switch that was closed (straight or crossed) opens, and the other one closes on the next falling edge, one fast cycle later. With DEAD = 2 both edges lie in the gap, half a cycle after Bd falls and half a cycle before A rises. With one dead cycle the closing switch would move while A is high, so elaboration stops. rst closes the reset switches of the integrating capacitors as soon as reset is high and opens them on the clock edge where A first rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clock
+     - input
+     - fast clock
+   * - reset
+     - input
+     - holds phases in reset and clears fractal and rotate3
+   * - a, b
+     - output
+     - top-plate switches, to vcm on A and to the opamp side on B
+   * - in0, in1, in2
+     - output
+     - bottom plate to the input, on switch_ad for the capacitors in vin_select
+   * - cm0, cm1, cm2
+     - output
+     - bottom plate to the input common mode, on switch_ad for the other capacitor
+   * - dac0, dac1, dac2
+     - output
+     - bottom plate to the DAC voltage, on switch_dac
+   * - straight, crossed
+     - output
+     - terminal switches, with one fast cycle of both open when INV moves
+   * - rst
+     - output
+     - reset switches across the integrating capacitors
+   * - a_n ... rst_n
+     - output
+     - complement of every enable above
+   * - inv, step
+     - output
+     - markers, INV and the step of phases
+   * - sel0, sel1, sel2
+     - output
+     - markers, the bits of vin_select
+
+``make control`` builds build/integrator1/integrator1_control.so with ``ngspice vlnggen``. vlnggen runs Verilator and writes the library, named after its first source, into the folder where it is started, together with the Verilator folder integrator1_control_obj_dir. It exits with 0 even when Verilator fails, so the rule removes the old library first and checks that a new one has been written.
+
+A bench brings clock and reset in through an adc_bridge and drives the switch gates through a dac_bridge at the supply levels. d_cosim takes the ports in the order of their declaration, clock and reset as inputs and then these outputs:
+
+.. code-block:: text
+
+   a a_n b b_n in0 in0_n in1 in1_n in2 in2_n cm0 cm0_n cm1 cm1_n cm2 cm2_n dac0 dac0_n dac1 dac1_n dac2 dac2_n
+   straight straight_n crossed crossed_n rst rst_n inv step sel0 sel1 sel2
+
+tests/cases/integrator1_control_cosim.sp is a small example, which tests/test_integrator1_control.py runs for three periods to check the pulse widths, the non-overlap of A and B and the bridge levels. Its models read:
+
+.. code-block:: text
+
+   .model control d_cosim simulation="$ROOT/build/integrator1/integrator1_control.so"
+   .model outputs dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 The INV timing rule
 -------------------
@@ -274,8 +347,10 @@ tests/test_rtl_control.py compiles and runs every testbench with iverilog and vv
    * - rtl/tb/rotate3_tb.v
      - Two Vin shares and three Vdac shares in every period, two Vin shares per capacitor in every three periods over 2048 periods, also with a random step input (seed 5).
    * - rtl/tb/invswap_tb.v
-     - All eight input combinations.
+     - All eight input combinations, including the DAC phase.
    * - rtl/tb/control_tb.v
-     - The four modules together through two conversions, at L0 = 64 with N = 2048 and at L0 = 4 with N = 40. At every change of INV all four phases are low before and after it. INV follows S3 period by period, it changes exactly as often as S3 and the restarts require, and the offset residue is zero at every multiple of 8 x L0. The capacitor roles also change only in the gap.
+     - The four modules together through two conversions, at L0 = 64 with N = 2048 and at L0 = 4 with N = 40. At every change of INV all four phases are low before and after it. INV follows S3 period by period, it changes exactly as often as S3 and the restarts require, and the offset residue is zero at every multiple of 8 x L0. The capacitor roles also change only in the gap. The DAC phase is Bd with INV low and Ad with INV high, and it never overlaps the exchanged input phase.
+   * - rtl/tb/integrator1_control_tb.v
+     - The top module over 64 periods at L0 = 4. A and B never overlap, and no two bottom-plate switches of one capacitor are closed together. in and cm follow switch_ad and the selected capacitors, dac follows switch_dac. INV, the selects and the terminal switches move only in the all-low gap, straight and crossed are never closed together, and both are open for exactly one fast cycle at every INV change. INV follows S3 period by period, the rotation passes through all three positions, every complement is the inverse of its enable, and no enable moves more than twice in a period.
 
-The joint testbench has a FAULT parameter that clocks fractal on the rising fast edge (1) or on the falling edge of B (2). Both runs must fail on the INV gap check, which shows that the check can see the hazard. Since control_tb.v uses the default order of fractal, the planted S2 fault also fails its sequence and residue checks.
+Two planted faults in tests/faults/ patch the joint testbench so that it clocks fractal on the rising fast edge (inv_clock_rising.patch) or on the falling edge of B (inv_on_b_fall.patch). Both runs must fail on the INV gap check, which shows that the check can see the hazard. The three faults planted for the integrator1 sign-off (invswap_no_exchange, invswap_no_dac_exchange and rotate3_stuck) must already fail integrator1_control_tb.v. Since control_tb.v uses the default order of fractal, the planted S2 fault also fails its sequence and residue checks.

@@ -81,7 +81,7 @@ A second reading, before the switched-capacitor work, found two cases in the con
    * - 2.1
      - The transistor-level integrator run applies only an opamp offset. If invswap swaps the opamp terminals but does not exchange Ad and Bd, the input charge also changes sign with INV and cancels at periods 8, 16, 24 and 32 together with the offset, so the converter loses its input and the check still passes. A wrong capacitor role in rotate3 (a gain other than 2/3) is just as invisible.
      - The integrator run also applies a 100 mV DC input, and checks that every period's step, less the offset part, has one sign and the 2/3 gain, for both INV states and all three rotation positions.
-     - not built yet (integrator1:* in signoff/pending, judged by the input_step row of the integrator1 limits)
+     - built, not yet run whole: the step pair of the integrator1 bench feeds the input_step row, and the fault tests/faults/invswap_no_exchange.patch is planted against it. The same fault already fails the Icarus bench of the integrator's control (tests/test_rtl_control.py). The transistor-level sign-off stands under integrator1:* in signoff/pending.
    * - 2.2
      - A hold counter that changes INV on the edge that ends phase B lets invswap exchange Ad and Bd while the input capacitor is still connected, which integrates up to 2 x C x Vin of wrong charge at each of the 23 INV changes of a conversion (S3, L0 = 64, N = 2048). Each module passes its own test.
      - INV changes only while A, B, Ad and Bd are all low. A joint RTL bench of fractal, phases and invswap asserts this at every INV change.
@@ -132,3 +132,37 @@ These cases were found in the signed-off design, by simulation of the schematic 
      - Unity feedback at ss, 0 C has a second operating point with both outputs near 0.98 V, where the first stage is starved. The design step's saturation run found it when it started without guesses, and reported the margins of that state.
      - The saturation run includes benches/opamp1.nodeset, like every bench, and the design and refine steps refuse an operating point whose outputs are more than a small window from vcm.
      - tests/test_design.py (an operating point off vcm is refused); the powerup benches start from zero and settle at vcm at every point.
+
+Third review
+------------
+
+The third reading covered the transistor-level integrator and the refine step before work on them. Its five cases shaped the locked integrator1 rows and the refine comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 3.1
+     - An offset row on the integrator output reads S(n) x 5 mV directly, 25% at period 8 for g = 0.25, so a correct integrator fails.
+     - The row judges the voltage across the integrating capacitors (output less summing node, integrator side of the swap). Each summing node keeps its parasitic under 6% of one input capacitor (1.41% to 1.57% over the three corners, doc/integrator1.rst).
+     - the offset pair of the integrator1 bench and the offset_cancellation row, not yet run whole (integrator1:* in signoff/pending). tests/test_integrator.py runs the ideal second simulation: a 5 mV offset reads 0.028%, and e(4) agrees with 4 x 3 C / C_I x 5 mV by hand within 10%.
+   * - 3.2
+     - Run pairs with equal DAC charge cannot see an invswap that leaves the DAC switches unexchanged.
+     - A DAC pair (bit +1 and -1, 60 mV) and the dac_step row against 3 C / C_I x Vdac. invswap drives the DAC switches from switch_dac, Bd with INV low and Ad with INV high.
+     - the dac pair and row with the fault tests/faults/invswap_no_dac_exchange.patch, not yet run whole. The fault fails the Icarus bench of the control, and the ideal deck without the DAC exchange is refused by the post script (a step of the wrong sign).
+   * - 3.3
+     - With equal capacitors a rotate3 stuck at one position is invisible.
+     - A bench variant (integrator1_large) with one input capacitor per side 5% larger, and the rotation row on the mean of three periods.
+     - the rotation pair and row with the fault tests/faults/rotate3_stuck.patch, not yet run whole. In the ideal deck a stuck rotation reads +0.82% and -1.64% (tests/test_integrator.py), and the fault fails the Icarus bench of the control.
+   * - 3.4
+     - The integrator1 line of the CI budget held 48 transients of about 25 s each, far too few time points.
+     - Time one run first and set the budget from it.
+     - open. One run of the bench, which holds all four pairs because the locked rows all name the bench integrator1, takes more than 20 minutes of ngspice at one corner with seven R and C extracted copies of opamp1, so the whole sign-off does not fit the CI budget and is not part of CI (integrator1:* in signoff/pending, doc/ci_budget.rst).
+   * - 3.5
+     - The refine comparison was undefined: evaluations of different cost, an infeasible blind result read as a win, one seed, area as a second objective.
+     - Both optimisers are budgeted in ngspice runs and report the least current that meets every target at every point, or none with the worst margin, over three seeds, with area as the tie-break.
+     - the comparison table of the sizing notes (section Refine step), from 16 batches a run at seeds 1 to 3.

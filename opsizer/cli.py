@@ -40,6 +40,7 @@ def main(argv=None):
     step = steps.add_parser("netlist", help="render the schematic netlist from a sizes file")
     step.add_argument("sizes")
     step.add_argument("out")
+    step.add_argument("--cell", choices=sorted(netlist.LOADERS), default="opamp1")
 
     step = steps.add_parser("layout", help="draw the layout and its LEF abstract from a sizes file")
     step.add_argument("sizes")
@@ -78,7 +79,7 @@ def main(argv=None):
             for line in refine.study(args.histories):
                 print(line)
         elif args.step == "netlist":
-            netlist.write(args.sizes, args.out)
+            netlist.write(args.sizes, args.out, args.cell)
         elif args.step == "layout":
             from . import layout
             layout.build(args.sizes, args.gds, args.lef)

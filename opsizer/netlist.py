@@ -13,12 +13,19 @@ def um(value):
     return f"{value:g}u"
 
 
+def ff(value):
+    return f"{value:.4g}f"
+
+
+LOADERS = {"opamp1": sizes.load, "integrator1": sizes.load_network}
+
+
 def render(sizes_path, cell="opamp1"):
-    table = sizes.load(sizes_path)
+    table = LOADERS[cell](sizes_path)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     template = environment.get_template(f"{cell}.spice.j2")
-    return template.render(source=Path(sizes_path).as_posix(), um=um, **table)
+    return template.render(source=Path(sizes_path).as_posix(), um=um, ff=ff, **table)
 
 
 def write(sizes_path, out_path, cell="opamp1"):

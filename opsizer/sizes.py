@@ -37,6 +37,53 @@ def load(path):
     return table
 
 
+NETWORK_SWITCHES = ("bottom", "top", "swap_input", "swap_output", "reset")
+NETWORK_CAPACITOR = ("unit_w", "unit_l", "input_units", "integrating_units", "large_unit_l")
+
+
+def load_network(path):
+    """The sizes of integrator1's switched-capacitor network: cap_cmim units and transmission gates."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"{path}: no such sizes file")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: {error}") from None
+    for section in ("capacitor", "parasitic", "switch", "resistor"):
+        if section not in table:
+            raise SizesError(f"{path}: missing section {section}")
+    capacitor = table["capacitor"]
+    for key in NETWORK_CAPACITOR:
+        if not isinstance(capacitor.get(key), (int, float)) or capacitor[key] <= 0:
+            raise SizesError(f"{path}: capacitor {key} must be a positive number")
+    for key in ("input_units", "integrating_units"):
+        if not isinstance(capacitor[key], int):
+            raise SizesError(f"{path}: capacitor {key} = {capacitor[key]!r} is not a whole count of units")
+    for key in ("bottom_plate_per_unit", "top_plate"):
+        if not isinstance(table["parasitic"].get(key), (int, float)) or table["parasitic"][key] < 0:
+            raise SizesError(f"{path}: parasitic {key} must be a number of fF, 0 or more")
+    for name in NETWORK_SWITCHES:
+        gate = table["switch"].get(name)
+        if gate is None:
+            raise SizesError(f"{path}: no switch {name}")
+        for kind in ("nmos", "pmos"):
+            device = gate.get(kind)
+            if device is None or any(key not in device for key in ("w", "l", "ng")):
+                raise SizesError(f"{path}: switch {name} needs {kind} with w, l and ng")
+            finger = device["w"] / device["ng"]
+            if finger < 0.3 - 1e-9 or abs(round(finger * 100) - finger * 100) > 1e-6:
+                raise SizesError(f"{path}: switch {name} {kind} has fingers of {finger:g} um, not a multiple of 10 nm of 0.3 um or more")
+            shortest = 0.45 if kind == "nmos" else 0.4
+            if device["l"] < shortest - 1e-9:
+                raise SizesError(f"{path}: switch {name} {kind} is {device['l']:g} um long, under the kit's {shortest:g} um")
+    delay = table["resistor"].get("delay", {})
+    if not all(isinstance(delay.get(key), (int, float)) and delay[key] > 0 for key in ("w", "l", "segments")) \
+            or not isinstance(delay["segments"], int):
+        raise SizesError(f"{path}: resistor delay needs w and l in um and a whole number of segments")
+    return table
+
+
 def _ratio(device):
     return device["w"] / device["l"]
 

@@ -7,7 +7,8 @@ module invswap (
     output wire swap,
     output wire swap_n,
     output wire switch_ad,
-    output wire switch_bd
+    output wire switch_bd,
+    output wire switch_dac
 );
 
   // terminal switches
@@ -18,5 +19,8 @@ module invswap (
   // Ad and Bd are both low, which phases and fractal guarantee together.
   assign switch_ad = inv ? bd : ad;
   assign switch_bd = inv ? ad : bd;
+
+  // The DAC charge is taken on the phase that the input leaves free, so it is exchanged too.
+  assign switch_dac = inv ? ad : bd;
 
 endmodule

@@ -20,6 +20,7 @@ BENCH_RUNS = {
     "invswap": ("invswap_tb", ["invswap"], {}),
     "control_l0_64": ("control_tb", MODULES, {"L0": 64, "PERIODS": 2048}),
     "control_l0_4": ("control_tb", MODULES, {"L0": 4, "PERIODS": 40}),
+    "integrator1_control": ("integrator1_control_tb", MODULES + ["integrator1_control"], {}),
 }
 
 
@@ -79,6 +80,28 @@ def test_control_bench_sees_inv_outside_gap(fault, tmp_path):
     done, passed, failed = simulate("control_tb", MODULES, overrides, tmp_path, copy / "rtl")
     assert done.returncode != 0 and failed > 0, done.stdout
     assert re.search(r"(?m)^FAIL .*INV changes outside the all-low gap$", done.stdout), done.stdout
+
+
+# The planted integrator1 faults must already show in the Icarus bench of the top module.
+TOP_FAULTS = {
+    "invswap_no_exchange": "in and cm are not on Ad with INV low and Bd with INV high",
+    "invswap_no_dac_exchange": "dac is not on Bd with INV low and Ad with INV high",
+    "rotate3_stuck": "periods off the rotation",
+    "integrator1_inv_on_b_fall": "INV changes outside the all-low gap",
+}
+
+
+@pytest.mark.parametrize("fault", list(TOP_FAULTS))
+def test_top_bench_sees_integrator1_fault(fault, tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(RTL, copy / "rtl")
+    patched = subprocess.run([tool("patch"), "-p1", "-i", str(ROOT / "tests" / "faults" / f"{fault}.patch")], cwd=copy,
+                             capture_output=True, text=True)
+    assert patched.returncode == 0, patched.stdout + patched.stderr
+    done, passed, failed = simulate("integrator1_control_tb", MODULES + ["integrator1_control"], {}, tmp_path,
+                                    copy / "rtl")
+    assert done.returncode != 0 and failed > 0, done.stdout
+    assert re.search(rf"(?m)^FAIL .*{re.escape(TOP_FAULTS[fault])}", done.stdout), done.stdout
 
 
 ELABORATION_FAILURES = [
@@ -150,3 +173,25 @@ def test_module_synthesizes_without_latches(module, tmp_path):
         assert flops == 0
     else:
         assert flops > 0
+
+
+def test_top_module_synthesizes_without_latches(tmp_path):
+    sources = " ".join(str(RTL / f"{module}.v") for module in MODULES + ["integrator1_control"])
+    script = (f"read_verilog -sv {sources}; synth -top integrator1_control; check -assert; "
+              "select -assert-none t:*latch* t:*LATCH*")
+    done = subprocess.run([tool("yosys"), "-q", "-p", script], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=300)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+# With one dead cycle the closing terminal switch would move after A has risen.
+@pytest.mark.parametrize("dead, passes", [(1, False), (2, True)])
+def test_top_module_needs_two_dead_cycles(dead, passes, tmp_path):
+    image = tmp_path / "top.vvp"
+    command = [tool("iverilog"), "-g2012", "-s", "integrator1_control", "-P", f"integrator1_control.DEAD={dead}",
+               "-o", str(image)] + [str(RTL / f"{module}.v") for module in MODULES + ["integrator1_control"]]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    assert (done.returncode == 0) == passes, done.stdout + done.stderr
+    assert image.exists() == passes
+    if not passes:
+        assert "DEAD must be 2 or more" in done.stdout + done.stderr

@@ -16,7 +16,7 @@ module control_tb;
 
   // design under test
   wire a, b, ad, bd, step;
-  wire inv, swap, swap_n, switch_ad, switch_bd;
+  wire inv, swap, swap_n, switch_ad, switch_bd, switch_dac;
   wire [3:0] index;
   wire [2:0] vin_select, vdac_select;
   wire clear;
@@ -57,7 +57,8 @@ module control_tb;
       .swap(swap),
       .swap_n(swap_n),
       .switch_ad(switch_ad),
-      .switch_bd(switch_bd)
+      .switch_bd(switch_bd),
+      .switch_dac(switch_dac)
   );
 
   // conversion control, a new conversion starts at the step that ends the last period
@@ -96,7 +97,7 @@ module control_tb;
   reg last_inv = 1'b0, last_all_low = 1'b1;
   reg [2:0] last_vin_select = 3'b011;
   integer inv_outside_gap = 0, roles_outside_gap = 0, switch_overlaps = 0, switch_width_errors = 0;
-  integer switch_ad_run = 0, switch_bd_run = 0, samples = 0;
+  integer switch_ad_run = 0, switch_bd_run = 0, switch_dac_run = 0, samples = 0;
 
   always @(clock) begin
     #1;
@@ -110,8 +111,8 @@ module control_tb;
       if (vin_select !== last_vin_select && !(all_low && last_all_low))
         roles_outside_gap = roles_outside_gap + 1;
 
-      // exchanged input phases
-      if (switch_ad && switch_bd) switch_overlaps = switch_overlaps + 1;
+      // exchanged input and DAC phases
+      if (switch_ad && (switch_bd || switch_dac)) switch_overlaps = switch_overlaps + 1;
       if (switch_ad) begin
         switch_ad_run = switch_ad_run + 1;
       end else if (switch_ad_run != 0) begin
@@ -124,6 +125,12 @@ module control_tb;
         if (switch_bd_run != 2 * phase_generator.WIDTH) switch_width_errors = switch_width_errors + 1;
         switch_bd_run = 0;
       end
+      if (switch_dac) begin
+        switch_dac_run = switch_dac_run + 1;
+      end else if (switch_dac_run != 0) begin
+        if (switch_dac_run != 2 * phase_generator.WIDTH) switch_width_errors = switch_width_errors + 1;
+        switch_dac_run = 0;
+      end
     end
     last_inv = inv;
     last_all_low = all_low;
@@ -134,7 +141,7 @@ module control_tb;
   reg last_a = 1'b0;
   reg expected, last_expected = 1'b0;
   integer period = 0, periods_total = 0, expected_changes = 0;
-  integer sequence_errors = 0, swap_errors = 0, residue_errors = 0, residue_checks = 0;
+  integer sequence_errors = 0, swap_errors = 0, dac_errors = 0, residue_errors = 0, residue_checks = 0;
   integer v1 = 0, v2 = 0, v3 = 0;
 
   always @(posedge clock) begin
@@ -176,6 +183,7 @@ module control_tb;
     // Ad and Bd follow INV inside the phases
     if (ad && (inv ? switch_ad || !switch_bd : !switch_ad || switch_bd)) swap_errors = swap_errors + 1;
     if (bd && (inv ? !switch_ad || switch_bd : switch_ad || !switch_bd)) swap_errors = swap_errors + 1;
+    if (switch_dac !== (inv ? ad : bd)) dac_errors = dac_errors + 1;
     last_a = a;
   end
 
@@ -195,8 +203,11 @@ module control_tb;
           $sformatf("INV changed %0d times, S3 and the restarts need %0d", inv_changes, expected_changes));
     check(sequence_errors == 0, $sformatf("%0d periods where INV is not S3 at L0=%0d", sequence_errors, L0));
     check(swap_errors == 0, $sformatf("%0d samples where the swap outputs do not follow INV", swap_errors));
-    check(switch_overlaps == 0, $sformatf("%0d samples with both exchanged input phases high", switch_overlaps));
-    check(switch_width_errors == 0, $sformatf("%0d exchanged input phases cut short", switch_width_errors));
+    check(dac_errors == 0, $sformatf("%0d samples where the DAC phase is not Bd with INV low and Ad with INV high",
+                                     dac_errors));
+    check(switch_overlaps == 0,
+          $sformatf("%0d samples with the exchanged input phase high together with another", switch_overlaps));
+    check(switch_width_errors == 0, $sformatf("%0d exchanged input or DAC phases cut short", switch_width_errors));
     check(roles_outside_gap == 0, $sformatf("%0d capacitor role changes outside the all-low gap", roles_outside_gap));
     check(residue_checks > 0 && residue_errors == 0,
           $sformatf("offset residue left in %0d of %0d checks at multiples of 8 x L0", residue_errors, residue_checks));

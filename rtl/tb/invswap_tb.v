@@ -6,7 +6,7 @@ module invswap_tb;
   `include "check.vh"
 
   reg inv, ad, bd;
-  wire swap, swap_n, switch_ad, switch_bd;
+  wire swap, swap_n, switch_ad, switch_bd, switch_dac;
   integer code;
 
   invswap dut (
@@ -16,7 +16,8 @@ module invswap_tb;
       .swap(swap),
       .swap_n(swap_n),
       .switch_ad(switch_ad),
-      .switch_bd(switch_bd)
+      .switch_bd(switch_bd),
+      .switch_dac(switch_dac)
   );
 
   initial begin
@@ -29,10 +30,12 @@ module invswap_tb;
         check(switch_ad === bd && switch_bd === ad,
               $sformatf("INV high, ad=%b bd=%b: switch_ad=%b switch_bd=%b, exchange expected",
                         ad, bd, switch_ad, switch_bd));
+        check(switch_dac === ad, $sformatf("INV high, ad=%b bd=%b: switch_dac=%b, Ad expected", ad, bd, switch_dac));
       end else begin
         check(switch_ad === ad && switch_bd === bd,
               $sformatf("INV low, ad=%b bd=%b: switch_ad=%b switch_bd=%b, straight through expected",
                         ad, bd, switch_ad, switch_bd));
+        check(switch_dac === bd, $sformatf("INV low, ad=%b bd=%b: switch_dac=%b, Bd expected", ad, bd, switch_dac));
       end
     end
     report();

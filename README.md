@@ -27,11 +27,15 @@ opsizer runs from the repository's root as `python3 -m opsizer STEP ...` (for ex
 | `make promote-refined` | hand target: makes refine's result the committed sizes |
 | `make refine-study` | refine against the blind optimiser over three seeds at one budget, with the comparison table |
 | `make matching` | the placement and symmetry checks (also part of `make test`) |
+| `make network` | the switched-capacitor network of integrator1 from designs/integrator1.sizes.toml (build/cells/integrator1.spice) |
+| `make control` | the integrator's control (rtl/integrator1_control.v) as a d_cosim library with `ngspice vlnggen` (build/integrator1/integrator1_control.so) |
 | `make rtl` | the Icarus testbenches of the control logic and the filter (also part of `make test`) |
 | `make promote` | hand target: copies the built netlist and LEF over cells/opamp1.spice and lef/opamp1.lef |
 | `make input-range` | the input common-mode range of the schematic at the nine points (benches/input_range.sp) |
 
 `signoff` is the sign-off command installed on the machine. It judges DRC, LVS, extraction, the LEF, every specification row of signoff/opamp1.limits.toml after extraction at every corner, the committed views and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which holds every figure not yet met and every part not yet built.
+
+The first integrator, integrator1, has its own configuration, signoff/integrator1.toml, which needs `make views network control` first. One run of its bench takes more than 20 minutes of ngspice at one corner, so `make test` does not run it yet (signoff/pending, doc/integrator1.rst).
 
 ## Tools
 
@@ -43,6 +47,7 @@ The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `
 |---|---|
 | designs/opamp1.toml | the design targets (the locked limits with margins) and the choices the design step keeps fixed |
 | designs/opamp1.sizes.toml | every device size, branch current, Cc and resistor of opamp1 with the predicted figures, read by both the netlist and the layout |
+| designs/integrator1.sizes.toml | the capacitor units, switch sizes and plate parasitics of integrator1's switched-capacitor network |
 | opsizer/ | the sizing tool (design and refine steps, netlist template, guard-ring and matching checks, loop-gain arithmetic) |
 | opsizer/layout/ | the layout generator: the engine (canvas, rows, passives, routing, LEF) and the opamp1 floorplan in opamp1.py |
 | benches/ | ngspice testbenches that signoff runs on the extracted netlist, their shared starting guesses (opamp1.nodeset), and input_range.sp, which `make input-range` runs on the schematic |
