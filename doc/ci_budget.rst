@@ -34,7 +34,7 @@ CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cor
    * - signoff integrator1 with faults
      - 10 min
      - not in CI
-     - one run of the integrator1 bench at tt took more than 20 minutes of ngspice (``signoff sim signoff/integrator1.toml integrator1 --corner tt``, one core); the whole sign-off needs three corners and four faults that rerun the bench
+     - one run of the integrator1 bench at tt took more than 30 minutes of ngspice (``signoff sim signoff/integrator1.toml integrator1 --corner tt``, one core); the whole sign-off needs three corners and four faults that rerun the bench
    * - reserve
      - 9 min
      - 

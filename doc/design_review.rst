@@ -161,7 +161,7 @@ The third reading covered the transistor-level integrator and the refine step be
    * - 3.4
      - The integrator1 line of the CI budget held 48 transients of about 25 s each, far too few time points.
      - Time one run first and set the budget from it.
-     - open. One run of the bench, which holds all four pairs because the locked rows all name the bench integrator1, takes more than 20 minutes of ngspice at one corner with seven R and C extracted copies of opamp1, so the whole sign-off does not fit the CI budget and is not part of CI (integrator1:* in signoff/pending, doc/ci_budget.rst).
+     - open. One run of the bench, which holds all four pairs because the locked rows all name the bench integrator1, takes more than 30 minutes of ngspice at one corner with seven R and C extracted copies of opamp1, so the whole sign-off does not fit the CI budget and is not part of CI (integrator1:* in signoff/pending, doc/ci_budget.rst).
    * - 3.5
      - The refine comparison was undefined: evaluations of different cost, an infeasible blind result read as a win, one seed, area as a second objective.
      - Both optimisers are budgeted in ngspice runs and report the least current that meets every target at every point, or none with the worst margin, over three seeds, with area as the tie-break.

@@ -166,4 +166,27 @@ Most of the run time goes to opamp1's extracted netlist: 196 transistors and abo
 Figures
 -------
 
-No run of the whole bench has finished yet, so the four rows have no figure at any corner. One run at tt (``signoff sim signoff/integrator1.toml integrator1 --corner tt``) had taken more than 20 minutes of ngspice when this was written. The sign-off needs three corners and reruns the bench for each of the four faults, so it is neither in CI nor signed off, and integrator1:* stays open in signoff/pending. The post script and its arithmetic were checked against the ideal second simulation (tests/test_integrator.py), where the step and DAC figures read below 0.01%, the offset figure 0.028% with 5 mV planted, and a stuck rotation +0.82% and -1.64%.
+No run of the whole bench on the R and C extracted opamp1 has finished yet, so the four rows have no sign-off figure at any corner. One such run at tt (``signoff sim signoff/integrator1.toml integrator1 --corner tt``) had taken more than 30 minutes of ngspice when this was written. The sign-off needs three corners and reruns the bench for each of the four faults, so it is neither in CI nor signed off, and integrator1:* stays open in signoff/pending.
+
+With the schematic of opamp1 in place of the extracted netlist, the committed deck ran at ss, 85 C with the wcs passives in 1438 s of ngspice on one core (an own run outside signoff, the models and corner set by hand):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - ss, 85 C, schematic opamp1
+   * - offset_cancellation
+     - 1.0%
+     - 0.40%
+   * - input_step
+     - 1.0%
+     - 0.16%
+   * - dac_step
+     - 1.0%
+     - 0.15%
+   * - rotation
+     - 0.2%
+     - 0.083%
+
+In the same kind of run at tt, with the control patched by tests/faults/invswap_no_exchange.patch, the post script refused the step pair: 16 periods, the first of them period 5, stepped by about -61.5 mV against +61.5 mV expected, so input_step gets no figure and fails. The post script and its arithmetic were checked against the ideal second simulation (tests/test_integrator.py), where the step and DAC figures read below 0.01%, the offset figure 0.028% with 5 mV planted, and a stuck rotation +0.82% and -1.64%.
