@@ -18,8 +18,7 @@ Bkn outn 0 I = v(kick) * v(outn) / 10k
 * While the supply was below about 1.2 V, Newton's method diverged in the error amplifier's rppd
 * string at some points and the run stopped with a time step too small. 1 TOhm from every node to
 * ground keeps it converging.
-* KLU solves the R and C netlist about four times faster than the default sparse solver.
-.option klu method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(outp) v(outn)
 .tran 0.5u 60u uic
 .meas tran cm_ramp_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=19u

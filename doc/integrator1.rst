@@ -161,7 +161,7 @@ The reset holds for two periods and 34 periods follow. After the transient the d
 
 The supply, vcm, vicm, the input and DAC voltages and ibias are ideal sources, because they come from outside the integrator. The clock is a pulse source and comes with the reset through adc_bridge, and every switch gate is driven through dac_bridge at 0 V and vdd with 1 ns edges. The input branches float while the reset holds, so the deck sets rshunt = 1e12 for the operating point.
 
-Most of the run time goes to opamp1's extracted netlist: 196 transistors and about 4,000 wiring elements a copy, against 38 transistors in the schematic. ngspice's KLU solver ran a six-period piece of a pair on the extracted netlists in 259 s where the default solver took 1045 s, with the same figures on the schematic, so the deck asks for KLU. A d_osc clock in place of the pulse source was 1.7 times faster on the schematic, but d_cosim then reported its time running ahead of XSPICE's, and one run ended with a time step too small, so the bench keeps the pulse source.
+Most of the run time goes to opamp1's extracted netlist: 196 transistors and about 4,000 wiring elements a copy, against 38 transistors in the schematic. ngspice's KLU solver ran a six-period piece of a pair on the extracted netlists in 259 s where the default solver took 1045 s, with the same figures on the schematic, so the deck asks for KLU. KLU is not safe everywhere: in the opamp1 power-up benches it ended one 1 ms ramp at tt, 0 C with a time step too small near ibias on one extraction, where the default solver completed on the same netlist, so those benches keep the default solver. A d_osc clock in place of the pulse source was 1.7 times faster on the schematic, but d_cosim then reported its time running ahead of XSPICE's, and one run ended with a time step too small, so the bench keeps the pulse source.
 
 Figures
 -------
