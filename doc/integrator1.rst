@@ -189,4 +189,22 @@ With the schematic of opamp1 in place of the extracted netlist, the committed de
      - 0.2%
      - 0.083%
 
-In the same kind of run at tt, with the control patched by tests/faults/invswap_no_exchange.patch, the post script refused the step pair: 16 periods, the first of them period 5, stepped by about -61.5 mV against +61.5 mV expected, so input_step gets no figure and fails. The post script and its arithmetic were checked against the ideal second simulation (tests/test_integrator.py), where the step and DAC figures read below 0.01%, the offset figure 0.028% with 5 mV planted, and a stuck rotation +0.82% and -1.64%.
+In the same kind of run at tt, each with the control patched and rebuilt and only the pair of its row, the three faults were caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - tt, 27 C, schematic opamp1
+   * - tests/faults/invswap_no_exchange.patch
+     - input_step
+     - no figure: the post script refused the step pair, whose 16 periods from period 5 on with INV high stepped by about -61.5 mV against +61.5 mV expected
+   * - tests/faults/invswap_no_dac_exchange.patch
+     - dac_step
+     - 99.7%
+   * - tests/faults/rotate3_stuck.patch
+     - rotation
+     - 0.80%
+
+The fourth fault, tests/faults/integrator1_inv_on_b_fall.patch, has not been run at transistor level. The post script and its arithmetic were checked against the ideal second simulation (tests/test_integrator.py), where the step and DAC figures read below 0.01%, the offset figure 0.028% with 5 mV planted, and a stuck rotation +0.82% and -1.64%.
