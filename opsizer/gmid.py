@@ -31,6 +31,20 @@ THERMAL_HZ = 1e7
 BOLTZMANN = 1.380649e-23
 
 
+def _corners(places):
+    """(weight, index) of every grid corner around a point, from (start, share) along each axis."""
+    corners = []
+    for corner in range(2 ** len(places)):
+        weight, index = 1.0, []
+        for axis, (start, share) in enumerate(places):
+            up = corner >> axis & 1
+            weight *= share if up else 1 - share
+            index.append(start + up)
+        if weight:
+            corners.append((weight, tuple(index)))
+    return corners
+
+
 class TableError(Exception):
     pass
 
@@ -288,15 +302,7 @@ class Table:
                   self._place(VDS, vds, "VDS"), self._place(VGS, vgs, "VGS")]
         # Currents and conductances change exponentially below threshold, so those are
         # interpolated as logarithms.
-        corners = []
-        for corner in range(16):
-            weight, index = 1.0, []
-            for axis, (start, share) in enumerate(places):
-                up = corner >> axis & 1
-                weight *= share if up else 1 - share
-                index.append(start + up)
-            if weight:
-                corners.append((weight, tuple(index)))
+        corners = _corners(places)
         found = {}
         for name in names or self.columns:
             grid = self.columns[name]
@@ -313,14 +319,8 @@ class Table:
         places = [self._place(LENGTHS, length, "L", True), self._place(VSB, vsb, "VSB"), self._place(VDS, vds, "VDS")]
         grid = self.columns["ids"]
         logs = np.zeros(len(VGS))
-        for corner in range(8):
-            weight, index = 1.0, []
-            for axis, (start, share) in enumerate(places):
-                up = corner >> axis & 1
-                weight *= share if up else 1 - share
-                index.append(start + up)
-            if weight:
-                logs += weight * np.log(np.maximum(grid[tuple(index)], 1e-30))
+        for weight, index in _corners(places):
+            logs += weight * np.log(np.maximum(grid[index], 1e-30))
         target = math.log(density)
         above = np.flatnonzero(logs[1:] >= target)
         if not (logs[1] < target < logs[-1]) or len(above) == 0:

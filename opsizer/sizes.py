@@ -11,14 +11,18 @@ class SizesError(Exception):
 REQUIRED = ("device", "multiplier", "resistor", "capacitor", "currents")
 
 
-def load(path):
+def _read(path):
     path = Path(path)
     if not path.is_file():
         raise SizesError(f"{path}: no such sizes file")
     try:
-        table = tomllib.loads(path.read_text())
+        return path, tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizesError(f"{path}: {error}") from None
+
+
+def load(path):
+    path, table = _read(path)
     missing = [key for key in REQUIRED if key not in table]
     if missing:
         raise SizesError(f"{path}: missing section {', '.join(missing)}")
@@ -43,13 +47,7 @@ NETWORK_CAPACITOR = ("unit_w", "unit_l", "input_units", "integrating_units", "la
 
 def load_network(path):
     """The sizes of integrator1's switched-capacitor network: cap_cmim units and transmission gates."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizesError(f"{path}: no such sizes file")
-    try:
-        table = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{path}: {error}") from None
+    path, table = _read(path)
     for section in ("capacitor", "parasitic", "switch", "resistor"):
         if section not in table:
             raise SizesError(f"{path}: missing section {section}")
