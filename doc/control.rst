@@ -254,13 +254,13 @@ invswap adds no non-overlap of its own between swap and swap_n. The switch drive
 integrator1_control
 -------------------
 
-integrator1_control is the top module that the mixed-signal runs of the first integrator load through d_cosim. It wires phases, fractal, rotate3 and invswap as the joint testbench does, with S3 at L0 = 4 and the phases at WIDTH = 10, DELAY = 1 and DEAD = 2. A period is then 26 fast cycles, or 2.6 us at the 10 MHz clock of the benches. All five parameters can be overridden, but DEAD must be 2 or more (see below).
+integrator1_control is the top module that the mixed-signal runs of the first integrator load through d_cosim. It wires phases, fractal, rotate3 and invswap as the joint testbench does, with S3 at L0 = 4 and the phases at WIDTH = 10, DELAY = 1 and DEAD = 2. A period is then 26 fast cycles, 2.6 us at the 10 MHz clock of the d_cosim example and 5.2 us at the 5 MHz clock of the integrator1 bench. All five parameters can be overridden, but DEAD must be 2 or more (see below).
 
 Each of the three input capacitors of a side has three bottom-plate switches. in_k connects it to the input and cm_k to the input common mode, both on switch_ad, with vin_select choosing between them. dac_k connects it to the DAC voltage on switch_dac. The top plates are switched by A and B directly. Every enable comes with its complement (suffix _n) for the transmission gates.
 
 The phase enables do not glitch, because each is a flop or a gate of flops whose other inputs move only while the enable is held low. INV and vin_select move in the gap after Bd, where switch_ad and switch_dac are both low.
 
-The terminal swap breaks before it makes. On the falling edge where INV moves, the terminal switch that was closed (straight or crossed) opens, and the other one closes on the next falling edge, one fast cycle later. With DEAD = 2 both edges lie in the gap, half a cycle after Bd falls and half a cycle before A rises. With one dead cycle the closing switch would move while A is high, so elaboration stops. rst closes the reset switches of the integrating capacitors as soon as reset is high and opens them on the clock edge where A first rises.
+The terminal swap breaks before it makes. On the falling edge where INV moves, the terminal switch that was closed (straight or crossed) opens, and the other one closes on the next falling edge, one fast cycle later. With DEAD = 2 both edges lie in the gap, half a cycle after Bd falls and half a cycle before A rises. With one dead cycle the closing switch would move while A is high, so elaboration stops. The output side of the swap has lines of its own, straight_out and crossed_out. Each is its summing-node line ORed with a copy of it held by a flop on the rising fast edge, so it opens half a fast cycle after the summing-node side and closes on the same edge. The summing nodes are then isolated before the output switches release their channel charge, which depends on the output voltage (doc/integrator1.rst, section Circuit). rst closes the reset switches of the integrating capacitors as soon as reset is high and opens them on the clock edge where A first rises.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,10 @@ The terminal swap breaks before it makes. On the falling edge where INV moves, t
      - bottom plate to the DAC voltage, on switch_dac
    * - straight, crossed
      - output
-     - terminal switches, with one fast cycle of both open when INV moves
+     - terminal switches at the summing nodes, with one fast cycle of both open when INV moves
+   * - straight_out, crossed_out
+     - output
+     - terminal switches at the opamp outputs, opening half a fast cycle after straight or crossed and closing with them
    * - rst
      - output
      - reset switches across the integrating capacitors
@@ -309,7 +312,8 @@ A bench brings clock and reset in through an adc_bridge and drives the switch ga
 .. code-block:: text
 
    a a_n b b_n in0 in0_n in1 in1_n in2 in2_n cm0 cm0_n cm1 cm1_n cm2 cm2_n dac0 dac0_n dac1 dac1_n dac2 dac2_n
-   straight straight_n crossed crossed_n rst rst_n inv step sel0 sel1 sel2
+   straight straight_n crossed crossed_n straight_out straight_out_n crossed_out crossed_out_n
+   rst rst_n inv step sel0 sel1 sel2
 
 tests/cases/integrator1_control_cosim.sp is a small example, which tests/test_integrator1_control.py runs for three periods to check the pulse widths, the non-overlap of A and B and the bridge levels. Its models read:
 
@@ -351,6 +355,6 @@ tests/test_rtl_control.py compiles and runs every testbench with iverilog and vv
    * - rtl/tb/control_tb.v
      - The four modules together through two conversions, at L0 = 64 with N = 2048 and at L0 = 4 with N = 40. At every change of INV all four phases are low before and after it. INV follows S3 period by period, it changes exactly as often as S3 and the restarts require, and the offset residue is zero at every multiple of 8 x L0. The capacitor roles also change only in the gap. The DAC phase is Bd with INV low and Ad with INV high, and it never overlaps the exchanged input phase.
    * - rtl/tb/integrator1_control_tb.v
-     - The top module over 64 periods at L0 = 4. A and B never overlap, and no two bottom-plate switches of one capacitor are closed together. in and cm follow switch_ad and the selected capacitors, dac follows switch_dac. INV, the selects and the terminal switches move only in the all-low gap, straight and crossed are never closed together, and both are open for exactly one fast cycle at every INV change. INV follows S3 period by period, the rotation passes through all three positions, every complement is the inverse of its enable, and no enable moves more than twice in a period.
+     - The top module over 64 periods at L0 = 4. A and B never overlap, and no two bottom-plate switches of one capacitor are closed together. in and cm follow switch_ad and the selected capacitors, dac follows switch_dac. INV, the selects and the terminal switches move only in the all-low gap, straight and crossed are never closed together, and both are open for exactly one fast cycle at every INV change. The same holds for straight_out and crossed_out, each is closed whenever its summing-node side is, and each opens exactly half a fast cycle after it. INV follows S3 period by period, the rotation passes through all three positions, every complement is the inverse of its enable, and no enable moves more than twice in a period.
 
 Two planted faults in tests/faults/ patch the joint testbench so that it clocks fractal on the rising fast edge (inv_clock_rising.patch) or on the falling edge of B (inv_on_b_fall.patch). Both runs must fail on the INV gap check, which shows that the check can see the hazard. The three faults planted for the integrator1 sign-off (invswap_no_exchange, invswap_no_dac_exchange and rotate3_stuck) must already fail integrator1_control_tb.v. Since control_tb.v uses the default order of fractal, the planted S2 fault also fails its sequence and residue checks.

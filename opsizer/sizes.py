@@ -48,7 +48,7 @@ NETWORK_CAPACITOR = ("unit_w", "unit_l", "input_units", "integrating_units", "la
 def load_network(path):
     """The sizes of integrator1's switched-capacitor network: cap_cmim units and transmission gates."""
     path, table = _read(path)
-    for section in ("capacitor", "parasitic", "switch", "resistor"):
+    for section in ("capacitor", "parasitic", "switch"):
         if section not in table:
             raise SizesError(f"{path}: missing section {section}")
     capacitor = table["capacitor"]
@@ -75,10 +75,6 @@ def load_network(path):
             shortest = 0.45 if kind == "nmos" else 0.4
             if device["l"] < shortest - 1e-9:
                 raise SizesError(f"{path}: switch {name} {kind} is {device['l']:g} um long, under the kit's {shortest:g} um")
-    delay = table["resistor"].get("delay", {})
-    if not all(isinstance(delay.get(key), (int, float)) and delay[key] > 0 for key in ("w", "l", "segments")) \
-            or not isinstance(delay["segments"], int):
-        raise SizesError(f"{path}: resistor delay needs w and l in um and a whole number of segments")
     return table
 
 

@@ -3,6 +3,9 @@
 // rotate3 taking step on the falling fast edge, so INV and the rotation move in the gap after Bd.
 // Every phase enable is a flop or a gate of flops whose other inputs only move while it is held low,
 // and the terminal swap breaks before it makes by opening one side a fast cycle before the other closes.
+// The output side of the swap (straight_out, crossed_out) opens half a fast cycle after the
+// summing-node side and closes with it, so the summing nodes are isolated before the output
+// switches release their channel charge.
 
 module integrator1_control #(
     parameter integer L0 = 4,
@@ -39,6 +42,10 @@ module integrator1_control #(
     output wire straight_n,
     output wire crossed,
     output wire crossed_n,
+    output wire straight_out,
+    output wire straight_out_n,
+    output wire crossed_out,
+    output wire crossed_out_n,
     output wire rst,
     output wire rst_n,
     output wire inv,
@@ -136,6 +143,20 @@ module integrator1_control #(
   assign crossed = swap & swap_settled;
   assign straight_n = ~straight;
   assign crossed_n = ~crossed;
+
+  // output side of the swap: held closed until the rising fast edge after the summing-node side
+  // opened, and closed on the same edge as the summing-node side
+  reg straight_held, crossed_held;
+
+  always @(posedge clock) begin
+    straight_held <= straight;
+    crossed_held <= crossed;
+  end
+
+  assign straight_out = straight | straight_held;
+  assign crossed_out = crossed | crossed_held;
+  assign straight_out_n = ~straight_out;
+  assign crossed_out_n = ~crossed_out;
 
   // integrating capacitor reset
   // rst closes with reset and opens on the clock edge that lets phases start, so the release is

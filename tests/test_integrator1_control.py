@@ -13,7 +13,8 @@ LIBRARY = ROOT / "build" / "integrator1" / "integrator1_control.so"
 
 # column order of the wrdata line in the deck, which is the port order of integrator1_control
 PORTS = ("a a_n b b_n in0 in0_n in1 in1_n in2 in2_n cm0 cm0_n cm1 cm1_n cm2 cm2_n dac0 dac0_n dac1 dac1_n "
-         "dac2 dac2_n straight straight_n crossed crossed_n rst rst_n inv step sel0 sel1 sel2").split()
+         "dac2 dac2_n straight straight_n crossed crossed_n straight_out straight_out_n crossed_out crossed_out_n "
+         "rst rst_n inv step sel0 sel1 sel2").split()
 
 VDD = 3.3
 CYCLE = 100e-9
@@ -133,3 +134,5 @@ def test_reset_releases_with_the_first_phase(tmp_path_factory):
     assert len(rst_fall) == 1 and abs(rst_fall[0] - a_rise[0]) < EDGE, (rst_fall, a_rise[0])
     assert wave["straight"][time > a_rise[0]].min() > VDD - LEVEL
     assert wave["crossed"].max() < LEVEL
+    assert wave["straight_out"][time > a_rise[0]].min() > VDD - LEVEL
+    assert wave["crossed_out"].max() < LEVEL

@@ -46,7 +46,6 @@ def test_network_ratio_follows_the_units():
     ("pmos = { w = 2.0, l = 0.4, ng = 1 }", "pmos = { w = 2.0, l = 0.39, ng = 1 }", "under the kit's 0.4 um"),
     ("nmos = { w = 1.0, l = 0.45, ng = 1 }", "nmos = { w = 0.29, l = 0.45, ng = 1 }", "not a multiple of 10 nm"),
     ("nmos = { w = 1.0, l = 0.45, ng = 1 }", "nmos = { w = 1.005, l = 0.45, ng = 1 }", "not a multiple of 10 nm"),
-    ("segments = 4", "segments = 4.0", "whole number of segments"),
     ("[parasitic]", "[parasitics]", "missing section parasitic"),
     ("[switch.reset]", "[switch.other]", "no switch reset"),
 ])
@@ -57,7 +56,7 @@ def test_network_sizes_refused(tmp_path, old, new, message):
 
 @pytest.mark.parametrize("old, new", [
     ("nmos = { w = 1.0, l = 0.45, ng = 1 }", "nmos = { w = 0.3, l = 0.45, ng = 1 }"),
-    ("pmos = { w = 2.0, l = 0.4, ng = 1 }", "pmos = { w = 2.0, l = 0.4, ng = 1 }"),
+    ("pmos = { w = 2.0, l = 0.4, ng = 1 }", "pmos = { w = 0.3, l = 0.4, ng = 1 }"),
 ])
 def test_network_sizes_at_the_limits_are_taken(tmp_path, old, new):
     sizes.load_network(edited(tmp_path, old, new))

@@ -17,6 +17,7 @@ module integrator1_control_tb;
 
   // design under test
   wire a, a_n, b, b_n, straight, straight_n, crossed, crossed_n, rst, rst_n, inv, step, sel0, sel1, sel2;
+  wire straight_out, straight_out_n, crossed_out, crossed_out_n;
   wire in0, in0_n, in1, in1_n, in2, in2_n;
   wire cm0, cm0_n, cm1, cm1_n, cm2, cm2_n;
   wire dac0, dac0_n, dac1, dac1_n, dac2, dac2_n;
@@ -50,6 +51,10 @@ module integrator1_control_tb;
       .straight_n(straight_n),
       .crossed(crossed),
       .crossed_n(crossed_n),
+      .straight_out(straight_out),
+      .straight_out_n(straight_out_n),
+      .crossed_out(crossed_out),
+      .crossed_out_n(crossed_out_n),
       .rst(rst),
       .rst_n(rst_n),
       .inv(inv),
@@ -66,20 +71,22 @@ module integrator1_control_tb;
   wire [2:0] input_plates = {in2, in1, in0};
   wire [2:0] common_plates = {cm2, cm1, cm0};
   wire [2:0] dac_plates = {dac2, dac1, dac0};
-  wire [14:0] enables = {a, b, in2, in1, in0, cm2, cm1, cm0, dac2, dac1, dac0, straight, crossed, rst, step};
-  wire [14:0] complements = {a_n, b_n, in2_n, in1_n, in0_n, cm2_n, cm1_n, cm0_n, dac2_n, dac1_n, dac0_n,
-                             straight_n, crossed_n, rst_n, 1'b0};
+  wire [16:0] enables = {a, b, in2, in1, in0, cm2, cm1, cm0, dac2, dac1, dac0, straight, crossed, straight_out,
+                         crossed_out, rst, step};
+  wire [16:0] complements = {a_n, b_n, in2_n, in1_n, in0_n, cm2_n, cm1_n, cm0_n, dac2_n, dac1_n, dac0_n,
+                             straight_n, crossed_n, straight_out_n, crossed_out_n, rst_n, 1'b0};
 
   reg running = 1'b0;
 
   // Sampled after both edges, because the phases move on the rising edge and INV, the selects and
   // the terminal swap on the falling one. A move passes only if all four phases are low before and after it.
   reg last_inv = 1'b0, last_all_low = 1'b1, last_straight = 1'b1, last_crossed = 1'b0;
+  reg last_straight_out = 1'b1, last_crossed_out = 1'b0;
   reg [2:0] last_select = 3'b011;
   integer samples = 0, inv_outside_gap = 0, select_outside_gap = 0, swap_outside_gap = 0;
   integer plate_conflicts = 0, input_phase_errors = 0, dac_phase_errors = 0, input_share_errors = 0;
   integer phase_overlaps = 0, swap_overlaps = 0, swap_errors = 0, complement_errors = 0, reset_errors = 0;
-  integer select_errors = 0;
+  integer select_errors = 0, output_side_errors = 0;
   integer k;
 
   always @(clock) begin
@@ -93,7 +100,8 @@ module integrator1_control_tb;
       end
       if (select !== last_select && !(all_low && last_all_low))
         select_outside_gap = select_outside_gap + 1;
-      if ((straight !== last_straight || crossed !== last_crossed) && !(all_low && last_all_low))
+      if ((straight !== last_straight || crossed !== last_crossed || straight_out !== last_straight_out ||
+           crossed_out !== last_crossed_out) && !(all_low && last_all_low))
         swap_outside_gap = swap_outside_gap + 1;
 
       // bottom plates of each capacitor
@@ -107,8 +115,11 @@ module integrator1_control_tb;
 
       if ((a && b) || (ad && bd)) phase_overlaps = phase_overlaps + 1;
       if (straight && crossed) swap_overlaps = swap_overlaps + 1;
+      if (straight_out && crossed_out) swap_overlaps = swap_overlaps + 1;
+      // the output side is closed whenever the summing-node side of the same connection is
+      if ((straight && !straight_out) || (crossed && !crossed_out)) output_side_errors = output_side_errors + 1;
       if ((straight || crossed) && (straight !== !inv || crossed !== inv)) swap_errors = swap_errors + 1;
-      if ((enables ^ complements) !== 15'h7fff && (enables ^ complements) !== 15'h7ffe)
+      if ((enables ^ complements) !== 17'h1ffff && (enables ^ complements) !== 17'h1fffe)
         complement_errors = complement_errors + 1;
       if (rst !== 1'b0) reset_errors = reset_errors + 1;
     end
@@ -117,6 +128,8 @@ module integrator1_control_tb;
     last_all_low = all_low;
     last_straight = straight;
     last_crossed = crossed;
+    last_straight_out = straight_out;
+    last_crossed_out = crossed_out;
     last_select = select;
   end
 
@@ -144,15 +157,36 @@ module integrator1_control_tb;
     if (straight || crossed) was_crossed = crossed;
   end
 
+  // the output side opens half a fast cycle after the summing-node side of the same connection
+  realtime straight_open = 0, crossed_open = 0;
+  integer late_openings = 0, late_errors = 0;
+
+  always @(negedge straight) straight_open = $realtime;
+  always @(negedge crossed) crossed_open = $realtime;
+
+  task late_opening(input realtime opened, input [8*8-1:0] name);
+    if (running) begin
+      late_openings = late_openings + 1;
+      if ($realtime - opened != CYCLE / 2) begin
+        if (late_errors == 0)
+          $display("output side of %0s opened at %0.1f ns, its summing-node side at %0.1f ns", name, $realtime, opened);
+        late_errors = late_errors + 1;
+      end
+    end
+  endtask
+
+  always @(negedge straight_out) late_opening(straight_open, "straight");
+  always @(negedge crossed_out) late_opening(crossed_open, "crossed");
+
   // enables move at most twice per period, so none of them glitches
-  reg [14:0] last_enables = 15'd0;
-  integer moves [0:14];
+  reg [16:0] last_enables = 17'd0;
+  integer moves [0:16];
   integer extra_moves = 0;
-  initial for (k = 0; k < 15; k = k + 1) moves[k] = 0;
+  initial for (k = 0; k < 17; k = k + 1) moves[k] = 0;
 
   always @(enables) begin
     if (running)
-      for (k = 0; k < 15; k = k + 1)
+      for (k = 0; k < 17; k = k + 1)
         if (enables[k] !== last_enables[k]) moves[k] = moves[k] + 1;
     last_enables = enables;
   end
@@ -179,7 +213,7 @@ module integrator1_control_tb;
       if (select == 3'b101) seen[2] = 1'b1;
       expected_select = {expected_select[1:0], expected_select[2]};
 
-      for (j = 0; j < 15; j = j + 1) begin
+      for (j = 0; j < 17; j = j + 1) begin
         if (moves[j] > 2) extra_moves = extra_moves + 1;
         moves[j] = 0;
       end
@@ -222,6 +256,12 @@ module integrator1_control_tb;
     check(breaks == inv_changes && break_errors == 0,
           $sformatf("%0d terminal swap breaks for %0d INV changes, %0d not one fast cycle across a change", breaks,
                     inv_changes, break_errors));
+    check(output_side_errors == 0,
+          $sformatf("%0d samples with the summing-node side of a connection closed and its output side open",
+                    output_side_errors));
+    check(late_openings == inv_changes && late_errors == 0,
+          $sformatf("%0d output-side openings for %0d INV changes, %0d not half a fast cycle after the summing-node side",
+                    late_openings, inv_changes, late_errors));
     check(complement_errors == 0, $sformatf("%0d samples with an enable equal to its complement", complement_errors));
     check(reset_errors == 0, $sformatf("%0d samples where rst does not follow reset", reset_errors));
     check(extra_moves == 0, $sformatf("%0d enables moved more than twice in one period", extra_moves));
