@@ -96,9 +96,10 @@ Ib_rotation_on vdd ibias_rotation_on 2u
 * without a DC path at their plates. 1 TOhm from every node to ground gives one. The tolerances are
 * ngspice's defaults, with trtol at the 1 that ngspice sets for a deck with XSPICE devices (a trtol of
 * 7 ended runs with a time step too small). The largest step is one clock period, so that a quiet
-* phase takes ten steps. ngspice's default solver, not KLU: with KLU the periods with INV high took
-* about ten times as many Newton iterations, and several runs ended with a time step too small.
-.option method=gear rshunt=1e12
+* phase takes ten steps. KLU: on the extracted netlists a run at tt took 24.5 minutes with it and more
+* than 66 minutes without it, although with KLU the periods with INV high take many more Newton
+* iterations (about ten times as many on the schematic).
+.option method=gear rshunt=1e12 klu
 .save v(out_p_offset_on) v(out_n_offset_on) v(sum_p_offset_on) v(sum_n_offset_on) v(out_p_zero) v(out_n_zero) v(sum_p_zero) v(sum_n_zero)
 .save v(out_p_step_on) v(out_n_step_on) v(sum_p_step_on) v(sum_n_step_on) v(out_p_dac_on) v(out_n_dac_on) v(sum_p_dac_on) v(sum_n_dac_on)
 .save v(out_p_dac_off) v(out_n_dac_off) v(sum_p_dac_off) v(sum_n_dac_off) v(out_p_rotation_on) v(out_n_rotation_on) v(sum_p_rotation_on) v(sum_n_rotation_on)
