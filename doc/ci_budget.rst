@@ -34,10 +34,12 @@ CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cor
    * - signoff integrator1 with faults
      - 10 min
      - not in CI
-     - one run of the integrator1 bench at tt took more than 30 minutes of ngspice (``signoff sim signoff/integrator1.toml integrator1 --corner tt``, one core); the whole sign-off needs three corners and four faults that rerun the bench
+     - one run of the integrator1 bench at tt on the R and C netlists took 24.5 minutes of ngspice on one core (``signoff sim`` on a scratch copy of signoff/integrator1.toml, with a deck that differs from the one of commit 9bf80aa only in comments). The whole sign-off runs the bench at three corners and reruns it at three corners for each of the four faults, fifteen runs or about six hours of ngspice, so it does not fit the budget and CI leaves it out
    * - reserve
      - 9 min
      - 
      - 
+
+A clean-clone run of ``.ci/run`` at commit 94b9596 was green in 2879 s, with ``make test`` at 2879 s and the opamp1 spec stage at 1932 s, but it shared the machine with a run of signoff/integrator1.toml (three to eight ngspice processes on the other cores and not pinned away from CI's two), so those times are not a 2-core measurement.
 
 The spec stage grew from 519 s at commit 813d869 to 1264 s. The R and C netlist of the common-centroid layout has 2492 wiring resistors (1043 in the first RC trial at commit 748d4ab), and the power-up benches, which take most of the stage, slowed down with it: in the run above the two 1 ms ramps took 974 s of ngspice time (382 s at 813d869) and the other power-up benches 488 s (194 s). The refine step is not part of CI; its tests are (about 2 minutes of the test stage, with two batches of real ngspice runs). On a new machine the pip step downloads numpy, scipy, jinja2, klayout and pytest, which has not been timed here. The apt step installs only what is missing from the machine image.

@@ -68,7 +68,7 @@ Smaller points from the same review: the transistor-level offset check samples a
 Second review
 -------------
 
-A second reading, before the switched-capacitor work, found two cases in the control. The first concerns the transistor-level integrator run, which is not built yet, so it is kept as a rule for that run and as a row of signoff/pending. The second is met by the control logic.
+A second reading, before the switched-capacitor work, found two cases in the control. The first concerns the transistor-level integrator run, and the integrator1 bench now covers it. The second is met by the control logic.
 
 .. list-table::
    :header-rows: 1
@@ -81,11 +81,11 @@ A second reading, before the switched-capacitor work, found two cases in the con
    * - 2.1
      - The transistor-level integrator run applies only an opamp offset. If invswap swaps the opamp terminals but does not exchange Ad and Bd, the input charge also changes sign with INV and cancels at periods 8, 16, 24 and 32 together with the offset, so the converter loses its input and the check still passes. A wrong capacitor role in rotate3 (a gain other than 2/3) is just as invisible.
      - The integrator run also applies a 100 mV DC input, and checks that every period's step, less the offset part, has one sign and the 2/3 gain, for both INV states and all three rotation positions.
-     - built, not yet run whole: the step pair of the integrator1 bench feeds the input_step row, and the fault tests/faults/invswap_no_exchange.patch is planted against it. The same fault already fails the Icarus bench of the integrator's control (tests/test_rtl_control.py). The transistor-level sign-off stands under integrator1:* in signoff/pending.
+     - covered: the step pair of the integrator1 bench and the input_step row, 0.228%, 0.218% and 0.237% at tt, ss and ff after R and C extraction (``signoff run signoff/integrator1.toml`` at commit 9bf80aa, spec stage). The step must keep one sign in every judged period, and both INV states and all three rotation positions must come among them. With tests/faults/invswap_no_exchange.patch the post refused the step pair at tt on the extracted netlist (16 periods of the wrong sign, own run), and the same fault fails the Icarus bench of the integrator's control (tests/test_rtl_control.py).
    * - 2.2
      - A hold counter that changes INV on the edge that ends phase B lets invswap exchange Ad and Bd while the input capacitor is still connected, which integrates up to 2 x C x Vin of wrong charge at each of the 23 INV changes of a conversion (S3, L0 = 64, N = 2048). Each module passes its own test.
      - INV changes only while A, B, Ad and Bd are all low. A joint RTL bench of fractal, phases and invswap asserts this at every INV change.
-     - fixed: phases gives a step strobe inside the all-low gap and fractal moves only on it. rtl/tb/control_tb.v asserts the gap at every INV change over two conversions (S3, L0 = 64, N = 2048), and fails with either planted fault (tests/faults/inv_clock_rising.patch, tests/faults/inv_on_b_fall.patch).
+     - fixed: phases gives a step strobe inside the all-low gap and fractal moves only on it. rtl/tb/control_tb.v asserts the gap at every INV change over two conversions (S3, L0 = 64, N = 2048), and fails with either planted fault (tests/faults/inv_clock_rising.patch, tests/faults/inv_on_b_fall.patch). At transistor level the same hazard planted in the integrator's control (tests/faults/integrator1_inv_on_b_fall.patch) gives steps of the wrong sign in 28 periods, so input_step has no figure, and an offset residue of 1.69% at tt on the extracted netlist (own run, doc/integrator1.rst section Faults).
 
 The built design
 ----------------
@@ -149,19 +149,19 @@ The third reading covered the transistor-level integrator and the refine step be
    * - 3.1
      - An offset row on the integrator output reads S(n) x 5 mV directly, 25% at period 8 for g = 0.25, so a correct integrator fails.
      - The row judges the voltage across the integrating capacitors (output less summing node, integrator side of the swap). Each summing node keeps its parasitic under 6% of one input capacitor (1.41% to 1.57% over the three corners, doc/integrator1.rst).
-     - the offset pair of the integrator1 bench and the offset_cancellation row, not yet run whole (integrator1:* in signoff/pending). tests/test_integrator.py runs the ideal second simulation: a 5 mV offset reads 0.028%, and e(4) agrees with 4 x 3 C / C_I x 5 mV by hand within 10%.
+     - the offset pair of the integrator1 bench and the offset_cancellation row: 0.432%, 0.401% and 0.469% at tt, ss and ff after R and C extraction of opamp1 (``signoff run signoff/integrator1.toml`` at commit 9bf80aa, spec stage). tests/test_integrator.py runs the ideal second simulation: a 5 mV offset reads 0.028%, and e(4) agrees with 4 x 3 C / C_I x 5 mV by hand within 10%.
    * - 3.2
      - Run pairs with equal DAC charge cannot see an invswap that leaves the DAC switches unexchanged.
      - A DAC pair (bit +1 and -1, 60 mV) and the dac_step row against 3 C / C_I x Vdac. invswap drives the DAC switches from switch_dac, Bd with INV low and Ad with INV high.
-     - the dac pair and row with the fault tests/faults/invswap_no_dac_exchange.patch, not yet run whole. In an own run at tt with the schematic opamp1 the fault read 99.7% against the 1% limit. The fault fails the Icarus bench of the control, and the ideal deck without the DAC exchange is refused by the post script (a step of the wrong sign).
+     - the dac pair and the dac_step row: 0.196%, 0.173% and 0.200% at tt, ss and ff in the same run. With the fault tests/faults/invswap_no_dac_exchange.patch the row read 99.6% at tt on the extracted netlist and on the schematic (own runs, doc/integrator1.rst section Faults). The fault also fails the Icarus bench of the control, and the ideal deck without the DAC exchange is refused by the post script (a step of the wrong sign).
    * - 3.3
      - With equal capacitors a rotate3 stuck at one position is invisible.
      - A bench variant (integrator1_large) with one input capacitor per side 5% larger, and the rotation row on the mean of three periods.
-     - the rotation pair and row with the fault tests/faults/rotate3_stuck.patch, not yet run whole. In an own run at tt with the schematic opamp1 the fault read 0.80% against the 0.2% limit. In the ideal deck a stuck rotation reads +0.82% and -1.64% (tests/test_integrator.py), and the fault fails the Icarus bench of the control.
+     - the rotation pair and row: 0.109%, 0.104% and 0.113% at tt, ss and ff in the same run. With the fault tests/faults/rotate3_stuck.patch the row read 0.804% at tt on the extracted netlist (0.805% on the schematic, own runs). In the ideal deck a stuck rotation reads +0.82% and -1.64% (tests/test_integrator.py), and the fault fails the Icarus bench of the control.
    * - 3.4
      - The integrator1 line of the CI budget held 48 transients of about 25 s each, far too few time points.
      - Time one run first and set the budget from it.
-     - open. One run of the bench, which holds all four pairs because the locked rows all name the bench integrator1, takes more than 30 minutes of ngspice at one corner with seven R and C extracted copies of opamp1, so the whole sign-off does not fit the CI budget and is not part of CI (integrator1:* in signoff/pending, doc/ci_budget.rst).
+     - timed, and still open for CI. One run of the bench at tt on the R and C netlists takes 24.5 minutes of ngspice (doc/ci_budget.rst), after the deck was made about four times faster (doc/integrator1.rst, section Run time and solver). The sign-off runs it fifteen times (three corners, and three for each of the four faults), about six hours of ngspice, so CI on two cores cannot hold it and does not run it.
    * - 3.5
      - The refine comparison was undefined: evaluations of different cost, an infeasible blind result read as a win, one seed, area as a second objective.
      - Both optimisers are budgeted in ngspice runs and report the least current that meets every target at every point, or none with the worst margin, over three seeds, with area as the tie-break.

@@ -8,7 +8,7 @@ Circuit
 
 Each side (p, n) has three input capacitors C. The left plate of capacitor k is the bottom plate, switched on the delayed phases: to vin on in_k, to vicm on cm_k and to the DAC voltage on dac_k. The right plate is the top plate, switched to vcm on A and to the opamp-side node n_p or n_n on B. The INV swap connects the opamp side to the integrator side, straight (n_p to sum_p, n_n to sum_n, opamp outn to out_p, outp to out_n) or crossed, and C_I sits between sum and out on each side with its top plate on sum. A reset switch across each C_I closes while rst is high, so the reset holds opamp1 in unity feedback through the straight swap.
 
-The output side of the swap must open after the summing-node side. Otherwise the channel charge of the output switches, which depends on the output voltage, lands on C_I while opamp1 still holds the summing node. The step of each period after an INV change was then off by about 1.4e-3 of the differential output, 2.5% of the step after 20 periods of a 100 mV input. The control moves both sides on the same edge, so the gate lines of the output side run through four rppd segments each, which delay them by 1.5 to 2.1 ns at the three corners (50% to 50%, after the bridges' 1 ns edges). In a short run at 10 MHz with a 300 mV input, the period after the first INV change (od = 0.37 V) was off by +0.50 mV without the delay and by -0.012 mV with it. A later revision of the control could instead move the output side half a fast cycle after the summing-node side, which would not depend on edge rates.
+The output side of the swap must open after the summing-node side. Otherwise the channel charge of the output switches, which depends on the output voltage, lands on C_I while opamp1 still holds the summing node. The step of each period after an INV change was then off by about 1.4e-3 of the differential output, 2.5% of the step after 20 periods of a 100 mV input. The control therefore drives the output side from lines of its own (straight_out and crossed_out, doc/control.rst), which open half a fast cycle (100 ns at 5 MHz) after the summing-node side and close on the same edge. An earlier version delayed the output-side gate lines by 1.5 to 2.1 ns through four rppd segments each. That delay depended on the bridges' edge rates, so it moved into the control. Two runs with a trtol of 7 stopped with a time step too small on nodes between those segments, but runs without them stopped elsewhere with that trtol (section Run time and solver), so the segments were not the cause.
 
 Every switch is a transmission gate (hv nMOS and hv pMOS side by side), which keeps its resistance within a factor of 2 between 0.6 V and 2.7 V and cancels part of its charge injection.
 
@@ -39,9 +39,6 @@ Every switch is a transmission gate (hv nMOS and hv pMOS side by side), which ke
    * - swap, output side
      - nMOS 4/0.45 um, pMOS 8/0.4 um, two fingers each
      - under 1 kOhm from 0.6 V to 2.7 V
-   * - gate delay of the output side
-     - 4 rppd segments of 0.5 um x 50 um per gate line
-     - about 104 kOhm
 
 The plate parasitics are not in the cap_cmim model, so the netlist adds them as the kit's cparasitic. The bottom plate (Metal5, 0.6 um beyond the MIM) is 2.13 fF a unit from 7.136 aF/um^2 and 27.5 aF/um of the extraction rules, and sits on the driven side: the left plates of C and the outputs of C_I. The top plate lies over its own bottom plate and only its lead to the switches sees the substrate, about 1.8 fF for 20 um of TopMetal1.
 
@@ -80,7 +77,11 @@ integrator1_control (doc/control.rst) counts the phases from a fast clock with W
    * - straight or crossed
      - opens at 24.5, the other closes at 25.5
      - 4.9 us and 5.1 us
-     - the INV swap, both sides open for one fast cycle
+     - the INV swap at the summing nodes, both open for one fast cycle
+   * - straight_out or crossed_out
+     - opens at 25, the other closes at 25.5
+     - 5.0 us and 5.1 us
+     - the INV swap at the opamp outputs, both open for half a fast cycle
    * - rst
      - from reset to the first rise of A
      - two periods at the start of a run
@@ -131,7 +132,7 @@ What sets the clock is the INV change. The straight and crossed connections exch
 Bench
 -----
 
-signoff/integrator1.toml has one bench, integrator1 (benches/integrator1.sp), because a figure names its bench and the four locked rows all read integrator1.*. Its deck holds the four run pairs side by side, seven copies of the network with an opamp1 each, all driven by one control:
+signoff/integrator1.toml has one bench, integrator1 (benches/integrator1.sp), because a figure names its bench and the four locked rows all read integrator1.*. Its deck holds the four run pairs side by side, six copies of the network with an opamp1 each, all driven by one control:
 
 .. list-table::
    :header-rows: 1
@@ -142,11 +143,11 @@ signoff/integrator1.toml has one bench, integrator1 (benches/integrator1.sp), be
      - par values
    * - offset
      - 5 mV source between n_p and opamp1's inp, zero input
-     - zero input (shared with step)
+     - zero: zero input, equal capacitors
      - vin 0, vdac 0, big 1
    * - step
      - 100 mV differential input
-     - zero input
+     - zero
      - vin 0.1, vdac 0, big 1
    * - dac
      - DAC bit +1, 60 mV, zero input
@@ -154,57 +155,110 @@ signoff/integrator1.toml has one bench, integrator1 (benches/integrator1.sp), be
      - vin 0, vdac 0.06, big 1
    * - rotation
      - integrator1_large, 100 mV input
-     - integrator1_large, zero input
+     - zero
      - vin 0.1, vdac 0, big 1.05
+
+The rotation pair takes its zero-input steps from the copy with equal capacitors. At zero input only charge injection and the offset move charge, and the 5% larger capacitor changes that part by 5% of a step that is at most 1.7 uV, 0.003% of the input step (tt, extracted), so a copy of its own (the seventh of an earlier version) changed nothing that the row can see.
 
 The reset holds for two periods and 34 periods follow. After the transient the deck writes integrator1.data and integrator1.par of each pair into a folder of the pair's name in the run folder, on a uniform time scale of 20 ns, and the post runs ``python3 -m opsizer.integrator KIND`` on each folder. A pair whose data the post refuses prints no figure, so only its own row fails.
 
-The supply, vcm, vicm, the input and DAC voltages and ibias are ideal sources, because they come from outside the integrator. The clock is a pulse source and comes with the reset through adc_bridge, and every switch gate is driven through dac_bridge at 0 V and vdd with 1 ns edges. The input branches float while the reset holds, so the deck sets rshunt = 1e12 for the operating point.
+The supply, vcm, vicm, the input and DAC voltages and ibias are ideal sources, because they come from outside the integrator. The reset comes in through adc_bridge, and every switch gate is driven through dac_bridge at 0 V and vdd with 1 ns edges. The fast clock is an XSPICE NAND gate fed back on itself with half a clock period of delay, started by one adc_bridge edge, so its edges are digital events and not breakpoints of the analog solution. The input branches float while the reset holds, so the deck sets rshunt = 1e12 for the operating point.
 
-Most of the run time goes to opamp1's extracted netlist: 196 transistors and about 4,000 wiring elements a copy, against 38 transistors in the schematic. ngspice's KLU solver ran a six-period piece of a pair on the extracted netlists in 259 s where the default solver took 1045 s, with the same figures on the schematic, so the deck asks for KLU. KLU is not safe everywhere: in the opamp1 power-up benches it ended one 1 ms ramp at tt, 0 C with a time step too small near ibias on one extraction, where the default solver completed on the same netlist, so those benches keep the default solver. A d_osc clock in place of the pulse source was 1.7 times faster on the schematic, but d_cosim then reported its time running ahead of XSPICE's, and one run ended with a time step too small, so the bench keeps the pulse source.
+Run time and solver
+-------------------
+
+Most of the run time goes to opamp1's extracted netlist: 196 transistors and about 4,000 wiring elements a copy, against 38 transistors in the schematic. An earlier version of the deck (seven copies, a pulse source as the clock, reltol 1e-4, a largest step of 20 ns, KLU) took 94.7 minutes of ngspice at tt on the extracted netlist. Four-period pieces of that deck on the extracted netlist, each changed in one more respect, read (own runs, one core each, several at a time on an 8-core machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Piece
+     - Time points
+     - ngspice time
+   * - the earlier deck
+     - 4251
+     - 651 s
+   * - clock as a digital gate
+     - 2142
+     - 352 s
+   * - and a largest step of 200 ns
+     - 1348
+     - 268 s
+   * - and reltol 1e-3
+     - 803
+     - 162 s
+
+A trtol of 7 (``set xtrtol=7``; ngspice cuts trtol to 1 for any deck with XSPICE devices) took a third fewer time points again, but whole runs with it ended with a time step too small, on the schematic at tt and ff and on the extracted netlist at tt, with KLU and without it. The deck keeps trtol at 1.
+
+KLU and the default solver behave differently here. On the schematic, an eight-period piece took 47,282 Newton iterations with KLU and 3,984 without it: with KLU the periods with INV high take several times more time points and up to 18 iterations each, and d_cosim reports that XSPICE's time fell behind its own after rejected steps. On the extracted netlists the factorisation dominates, and KLU still wins: the whole deck at tt took 24.5 minutes with KLU (``signoff sim`` on a scratch copy of the configuration, with a deck that differs from the committed one only in comments) and had not finished after 66 minutes without it (three runs of ``signoff run`` side by side, stopped). The deck therefore asks for KLU.
 
 Figures
 -------
 
-No run of the whole bench on the R and C extracted opamp1 has finished yet, so the four rows have no sign-off figure at any corner. One such run at tt (``signoff sim signoff/integrator1.toml integrator1 --corner tt``) had taken more than 30 minutes of ngspice when this was written. The sign-off needs three corners and reruns the bench for each of the four faults, so it is neither in CI nor signed off, and integrator1:* stays open in signoff/pending.
-
-With the schematic of opamp1 in place of the extracted netlist, the committed deck ran at ss, 85 C with the wcs passives in 1438 s of ngspice on one core (an own run outside signoff, the models and corner set by hand):
+``signoff run signoff/integrator1.toml`` at commit 9bf80aa (one run on an 8-core machine, with four own runs beside it) measured every row at the three corners after R and C extraction of opamp1 (2448 wiring resistors and 1727 fF of wiring). The spec stage took 1846 s with the three corners side by side. The switched-capacitor network has no layout, so its 260 kit devices are simulated from the netlist of designs/integrator1.sizes.toml, and mismatch was not simulated.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - ss, 85 C, schematic opamp1
+     - tt, 27 C
+     - ss, 85 C, wcs
+     - ff, 0 C, bcs
    * - offset_cancellation
      - 1.0%
-     - 0.40%
+     - 0.432%
+     - 0.401%
+     - 0.469%
    * - input_step
      - 1.0%
-     - 0.16%
+     - 0.228%
+     - 0.218%
+     - 0.237%
    * - dac_step
      - 1.0%
-     - 0.15%
+     - 0.196%
+     - 0.173%
+     - 0.200%
    * - rotation
      - 0.2%
-     - 0.083%
+     - 0.109%
+     - 0.104%
+     - 0.113%
 
-In the same kind of run at tt, each with the control patched and rebuilt and only the pair of its row, the three faults were caught:
+With the schematic of opamp1 in place of the extracted netlist, the same deck without KLU (own runs of ``signoff sim --schematic`` on a scratch copy of the configuration, about 5 minutes each) read 0.438%, 0.147%, 0.121% and 0.079% at tt, 0.403%, 0.166%, 0.150% and 0.085% at ss, and 0.483%, 0.163%, 0.135% and 0.088% at ff, in the order of the table.
+
+The ordinary periods of the input step are within -0.002% to -0.031% of 2 g Vin, growing with the output through opamp1's finite gain. The largest deviations come in the period after an INV change and grow with the output that opamp1 has to move across: in a run of the deck at tt on the extracted netlist (KLU, the run of the ci_budget line) -0.047% after period 12, -0.166% after period 28 and -0.229% after period 32, where the output is 1.97 V. The rotation figure takes its worst window, -0.109%, from the same periods, and the DAC figure its worst period, -0.196%, after period 32. The offset's part of the differential voltage across C_I (the on copy less the zero copy) reaches 18.70 to 18.79 mV at periods 4, 12, 20 and 28 and falls back to 0.081 mV at periods 8 and 32 and to 0.007 and 0.006 mV at periods 16 and 24, so the figure at tt is 0.081 / 18.79 (the signoff run's data). Cp / (6 C) alone would give 0.25%; what makes up the rest was not traced.
+
+Faults
+------
+
+The four faults of signoff/integrator1.toml were each run at tt on the extracted netlist in own runs (``signoff sim`` of the bench in a work tree with the patch applied and ``make control`` run again, about 30 minutes each), and on the schematic in the same way (about 7 minutes each). Every one fails the row that its [[fault]] names:
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
-     - Row
-     - tt, 27 C, schematic opamp1
+     - Row named
+     - tt, extracted
+     - tt, schematic
    * - tests/faults/invswap_no_exchange.patch
      - input_step
-     - no figure: the post script refused the step pair, whose 16 periods from period 5 on with INV high stepped by about -61.5 mV against +61.5 mV expected
+     - no figure: the post refused the step pair, whose 16 periods with INV high step by -61.5 mV against +61.5 mV expected (the DAC and rotation pairs likewise)
+     - the same, 16 periods
    * - tests/faults/invswap_no_dac_exchange.patch
      - dac_step
-     - 99.7%
+     - 99.6% (offset_cancellation 99.1%; no input_step or rotation figure, steps of the wrong sign)
+     - 99.6%
    * - tests/faults/rotate3_stuck.patch
      - rotation
-     - 0.80%
+     - 0.804% (no input_step or dac_step figure: two rotation positions never come)
+     - 0.805%
+   * - tests/faults/integrator1_inv_on_b_fall.patch
+     - input_step
+     - no figure: 28 periods step with the wrong sign; offset_cancellation 1.69%
+     - no figure; offset_cancellation 1.77%
 
-The fourth fault, tests/faults/integrator1_inv_on_b_fall.patch, has not been run at transistor level. The post script and its arithmetic were checked against the ideal second simulation (tests/test_integrator.py), where the step and DAC figures read below 0.01%, the offset figure 0.028% with 5 mV planted, and a stuck rotation +0.82% and -1.64%.
+FAULT_VERDICT
+
+The post script and its arithmetic were checked against the ideal second simulation (tests/test_integrator.py), where the step and DAC figures read below 0.01%, the offset figure 0.028% with 5 mV planted, and a stuck rotation +0.82% and -1.64%.
