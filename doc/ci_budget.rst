@@ -34,7 +34,7 @@ CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cor
    * - signoff integrator1 with faults
      - 10 min
      - not in CI
-     - one run of the integrator1 bench at tt on the R and C netlists took 24.5 minutes of ngspice on one core (``signoff sim`` on a scratch copy of signoff/integrator1.toml, with a deck that differs from the one of commit 9bf80aa only in comments). The whole sign-off runs the bench at three corners and reruns it at three corners for each of the four faults, fifteen runs or about six hours of ngspice, so it does not fit the budget and CI leaves it out
+     - one run of the integrator1 bench at tt on the R and C netlists took 24.5 minutes of ngspice on one core (``signoff sim`` on a scratch copy of signoff/integrator1.toml, with a deck that differs from the one of commit 9bf80aa only in comments). The whole sign-off runs the bench at three corners and reruns it at three corners for each of the four faults, fifteen runs: ``signoff run signoff/integrator1.toml`` at commit 9bf80aa took 85.6 minutes on 8 cores and 414.6 minutes of processor time (SIGNOFF PASS), about 3.5 hours on 2 cores, so it does not fit the budget and CI leaves it out
    * - reserve
      - 9 min
      - 

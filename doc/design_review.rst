@@ -161,7 +161,7 @@ The third reading covered the transistor-level integrator and the refine step be
    * - 3.4
      - The integrator1 line of the CI budget held 48 transients of about 25 s each, far too few time points.
      - Time one run first and set the budget from it.
-     - timed, and still open for CI. One run of the bench at tt on the R and C netlists takes 24.5 minutes of ngspice (doc/ci_budget.rst), after the deck was made about four times faster (doc/integrator1.rst, section Run time and solver). The sign-off runs it fifteen times (three corners, and three for each of the four faults), about six hours of ngspice, so CI on two cores cannot hold it and does not run it.
+     - timed, and still open for CI. One run of the bench at tt on the R and C netlists takes 24.5 minutes of ngspice (doc/ci_budget.rst), after the deck was made about four times faster (doc/integrator1.rst, section Run time and solver). The sign-off runs it fifteen times (three corners, and three for each of the four faults): 414.6 minutes of processor time at commit 9bf80aa, so CI on two cores cannot hold it and does not run it.
    * - 3.5
      - The refine comparison was undefined: evaluations of different cost, an infeasible blind result read as a win, one seed, area as a second objective.
      - Both optimisers are budgeted in ngspice runs and report the least current that meets every target at every point, or none with the worst margin, over three seeds, with area as the tie-break.

@@ -195,7 +195,7 @@ KLU and the default solver behave differently here. On the schematic, an eight-p
 Figures
 -------
 
-``signoff run signoff/integrator1.toml`` at commit 9bf80aa (one run on an 8-core machine, with four own runs beside it) measured every row at the three corners after R and C extraction of opamp1 (2448 wiring resistors and 1727 fF of wiring). The spec stage took 1846 s with the three corners side by side. The switched-capacitor network has no layout, so its 260 kit devices are simulated from the netlist of designs/integrator1.sizes.toml, and mismatch was not simulated.
+``signoff run signoff/integrator1.toml`` at commit 9bf80aa (one run on an 8-core machine, with four own runs beside it for part of the time; verdict SIGNOFF PASS) measured every row at the three corners after R and C extraction of opamp1 (2448 wiring resistors and 1727 fF of wiring). The spec stage took 1846 s with the three corners side by side. The switched-capacitor network has no layout, so its 260 kit devices are simulated from the netlist of designs/integrator1.sizes.toml, and mismatch was not simulated.
 
 .. list-table::
    :header-rows: 1
@@ -259,6 +259,6 @@ The four faults of signoff/integrator1.toml were each run at tt on the extracted
      - no figure: 28 periods step with the wrong sign; offset_cancellation 1.69%
      - no figure; offset_cancellation 1.77%
 
-FAULT_VERDICT
+In the sign-off run itself the fault stage reran the whole bench at the three corners for each fault, twelve runs of about 25 to 30 minutes (eight side by side, then four), 3292 s in all, and caught every fault by the row that its [[fault]] names: invswap_no_exchange and integrator1_inv_on_b_fall left input_step without a figure at all three corners, invswap_no_dac_exchange read dac_step 99.62% to 99.66%, and rotate3_stuck read rotation 0.803% to 0.804%. The run ended with SIGNOFF PASS integrator1 after 85.6 minutes, 414.6 minutes of processor time.
 
 The post script and its arithmetic were checked against the ideal second simulation (tests/test_integrator.py), where the step and DAC figures read below 0.01%, the offset figure 0.028% with 5 mV planted, and a stuck rotation +0.82% and -1.64%.

@@ -35,7 +35,7 @@ opsizer runs from the repository's root as `python3 -m opsizer STEP ...` (for ex
 
 `signoff` is the sign-off command installed on the machine. It judges DRC, LVS, extraction, the LEF, every specification row of signoff/opamp1.limits.toml after extraction at every corner, the committed views and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which holds every figure not yet met and every part not yet built.
 
-The first integrator, integrator1, has its own configuration, signoff/integrator1.toml, which needs `make views network control` first. One run of its bench on the extracted opamp1 takes about 25 minutes of ngspice at one corner, and the whole sign-off reruns it fifteen times (three corners, and three for each of the four planted faults), so `make test` does not run it (doc/ci_budget.rst, doc/integrator1.rst).
+The first integrator, integrator1, has its own configuration, signoff/integrator1.toml, which needs `make views network control` first. One run of its bench on the extracted opamp1 takes about 25 minutes of ngspice at one corner, and the whole sign-off reruns it fifteen times (three corners, and three for each of the four planted faults), so `make test` does not run it (doc/ci_budget.rst, doc/integrator1.rst). Its last run ended with SIGNOFF PASS.
 
 ## Tools
 
