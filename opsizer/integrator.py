@@ -12,14 +12,16 @@ import numpy as np
 #   integrator1.par    lines "name value" for PARAMETERS
 #
 # od and sd are v(out_p) - v(out_n) and v(sum_p) - v(sum_n) on the integrator side of the INV
-# swap, and the markers swing from 0 to the supply. A period ends at a rising edge of step.
+# swap, and the markers and phases swing from 0 to the supply. A period ends at a rising edge of
+# step. clock is the fast clock period in seconds, width, delay and dead the control's phase
+# parameters in fast cycles, and first the time at which A must rise first.
 
 DATA = "integrator1.data"
 PARAMETERS_FILE = "integrator1.par"
-VECTORS = ("od_on", "sd_on", "od_off", "sd_off", "inv", "step", "sel0", "sel1", "sel2")
-PARAMETERS = ("g", "vin", "vdac", "big")
-FIGURES = {"offset": "offset_residue_pct", "step": "step_error_pct", "dac": "dac_error_pct",
-           "rotation": "rotation_error_pct"}
+VECTORS = ("od_on", "sd_on", "od_off", "sd_off", "inv", "step", "sel0", "sel1", "sel2", "a", "b")
+STEP_PARAMETERS = ("g", "vin", "vdac", "big")
+PARAMETERS = STEP_PARAMETERS + ("clock", "width", "delay", "dead", "first")
+FIGURES = {"offset": "residue_pct", "step": "error_pct", "dac": "error_pct", "rotation": "error_pct"}
 PERIODS_NEEDED = {"offset": 32, "step": 24, "dac": 24, "rotation": 24}
 OFFSET_CHECKS = (8, 16, 24, 32)
 ROTATION_POSITIONS = ("011", "110", "101")
@@ -94,20 +96,64 @@ def read_parameters(path):
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
         raise IntegratorError(f"{path}: no value for {', '.join(missing)}")
-    if not all(np.isfinite(values[name]) for name in PARAMETERS) or values["g"] <= 0 or values["big"] <= 0:
-        raise IntegratorError(f"{path}: g and big must be positive and every value finite")
+    if not all(np.isfinite(values[name]) for name in PARAMETERS):
+        raise IntegratorError(f"{path}: every value must be finite")
+    positive = ("g", "big", "clock", "width", "delay", "dead")
+    if any(values[name] <= 0 for name in positive):
+        raise IntegratorError(f"{path}: {', '.join(positive)} must be positive")
+    cycles = ("width", "delay", "dead")
+    if any(values[name] != round(values[name]) for name in cycles) or values["delay"] >= values["width"]:
+        raise IntegratorError(f"{path}: width, delay and dead must be whole fast cycles, with delay below width")
     return values
+
+
+def edges(time, level, falling=False, threshold=None):
+    """Times where level crosses the threshold (half its high level), rising or falling."""
+    threshold = level.max() / 2 if threshold is None else threshold
+    if threshold <= 0:
+        return np.array([])
+    above = level >= threshold
+    crossing = np.flatnonzero((above[:-1] & ~above[1:]) if falling else (~above[:-1] & above[1:])) + 1
+    share = (threshold - level[crossing - 1]) / (level[crossing] - level[crossing - 1])
+    return time[crossing - 1] + share * (time[crossing] - time[crossing - 1])
 
 
 def period_ends(time, step):
     """Times of the rising edges of the step marker, at half its high level."""
-    threshold = step.max() / 2
-    if threshold <= 0:
-        return np.array([])
-    above = step >= threshold
-    rising = np.flatnonzero(~above[:-1] & above[1:]) + 1
-    share = (threshold - step[rising - 1]) / (step[rising] - step[rising - 1])
-    return time[rising - 1] + share * (time[rising] - time[rising - 1])
+    return edges(time, step)
+
+
+def check_timing(time, vectors, parameters):
+    """Every edge of A, B and step where the control's parameters put it.
+
+    A period is 2 (width + delay + dead) fast cycles from the first rise of A: A is high for width
+    cycles, B rises delay + dead cycles after A falls, and step rises dead cycles before the period
+    ends. A control that slips by a fast cycle, or a period with a cycle too many or too few, moves
+    an edge by a whole cycle, and a quarter cycle is refused.
+    """
+    clock, width, delay, dead = (parameters[name] for name in ("clock", "width", "delay", "dead"))
+    half = width + delay + dead
+    period = 2 * half * clock
+    tolerance = clock / 4
+    threshold = max(vectors["step"].max(), vectors["a"].max(), vectors["b"].max()) / 2
+    offsets = {("a", False): 0, ("a", True): width, ("b", False): half, ("b", True): half + width,
+               ("step", False): 2 * half - dead}
+    for (name, falling), cycles in offsets.items():
+        found = edges(time, vectors[name], falling, threshold)
+        start = parameters["first"] + cycles * clock
+        count = int(np.floor((time[-1] - tolerance - start) / period)) + 1 if time[-1] - tolerance >= start else 0
+        expected = start + period * np.arange(max(count, 0))
+        found = found[found < time[-1] - tolerance]
+        label = f"{name} {'falling' if falling else 'rising'}"
+        if len(found) != len(expected):
+            raise IntegratorError(f"{len(found)} edges of {label} where the control's timing gives {len(expected)}")
+        if len(found):
+            late = found - expected
+            worst = int(np.argmax(np.abs(late)))
+            if abs(late[worst]) > tolerance:
+                raise IntegratorError(f"{label} edge {worst + 1} at {found[worst] * 1e6:.4f} us, "
+                                      f"{late[worst] / clock:+.2f} fast cycles from the control's timing: "
+                                      f"the control slipped")
 
 
 def period_samples(time, vectors):
@@ -202,7 +248,7 @@ def rotation_error(od_on, od_off, expected):
 
 
 def expected_step(kind, parameters):
-    g, vin, vdac, big = (parameters[name] for name in PARAMETERS)
+    g, vin, vdac, big = (parameters[name] for name in STEP_PARAMETERS)
     return {"step": 2 * g * vin, "dac": -3 * g * vdac, "rotation": 2 / 3 * g * (2 + big) * vin}[kind]
 
 
@@ -212,10 +258,11 @@ def figure(kind, folder):
     parameters = read_parameters(parameters_path)
     if kind != "offset" and expected_step(kind, parameters) == 0:
         raise IntegratorError(f"{parameters_path}: the expected {kind} step is zero "
-                              f"({', '.join(f'{name} = {parameters[name]:g}' for name in PARAMETERS)})")
+                              f"({', '.join(f'{name} = {parameters[name]:g}' for name in STEP_PARAMETERS)})")
     time, vectors = read_data(data_path)
 
     try:
+        check_timing(time, vectors, parameters)
         samples, markers = period_samples(time, vectors)
         if kind == "offset":
             return offset_residue((samples["od_on"] - samples["sd_on"])[1:],

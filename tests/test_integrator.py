@@ -14,7 +14,8 @@ from opsizer import integrator
 ROOT = Path(__file__).resolve().parents[1]
 IDEAL_DECK = ROOT / "tests" / "cases" / "integrator1_ideal.sp"
 KIT_SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-LIMITS = {row["figure"].split(".")[1]: row["max"]
+# the limit of each kind, from the row that reads its pair bench
+LIMITS = {row["figure"].split("_pair.")[0]: row["max"]
           for row in tomllib.loads((ROOT / "signoff" / "integrator1.limits.toml").read_text())["spec"]}
 
 # control timing of the benches, in fast cycles of 100 ns
@@ -44,12 +45,13 @@ def select_bits(select):
 # synthetic bench files
 
 def write_run(folder, integrated_on, integrated_off, sd_on=0.0, sd_off=0.0, inv=None, select=None,
-              vin=0.1, vdac=0.06, big=1.0):
+              vin=0.1, vdac=0.06, big=1.0, slip_at=None, slip=0.0):
     """Bench files of a run pair whose od - sd reaches integrated_on[n] and integrated_off[n] at the
     end of period n, with sd_on and sd_off given per period.
 
     od moves during B and is flat at the step edge. sd and the markers move in the gap after it,
-    so a reader that samples after the edge takes the next period's values.
+    so a reader that samples after the edge takes the next period's values. From fast cycle slip_at
+    on, A, B and step come slip cycles early.
     """
     periods = len(integrated_on) - 1
     default_inv, default_select = sequence(periods)
@@ -63,15 +65,28 @@ def write_run(folder, integrated_on, integrated_off, sd_on=0.0, sd_off=0.0, inv=
     staircase = lambda levels: np.interp(cycle, ramp_at, np.repeat(levels, 2)[1:-1])
     role = np.clip(np.floor((cycle - STEP_AT - 0.5) / PERIOD) + 1, 0, periods - 1).astype(int)
     swapped = np.clip(np.floor((cycle - STEP_AT - 1) / PERIOD) + 1, 0, periods - 1).astype(int)
-    step = (cycle >= 0) & (cycle < PERIOD * periods) & (count >= STEP_AT) & (count < STEP_AT + 1)
     bits = select_bits(select)[role]
+    phase = cycle + (slip if slip_at is None else np.where(cycle >= slip_at, slip, 0.0))
+    count = phase % PERIOD
+    step = (phase >= 0) & (phase < PERIOD * periods) & (count >= STEP_AT) & (count < STEP_AT + 1)
+
+    # the phases go on after the last judged period, as the control's do
+    a = (phase >= 0) & (count < WIDTH)
+    b = (phase >= 0) & (count >= HALF) & (count < HALF + WIDTH)
 
     columns = [staircase(integrated_on) + sd_on[swapped], sd_on[swapped], staircase(integrated_off) + sd_off[swapped],
-               sd_off[swapped], VDD * inv[role], VDD * step, *(VDD * bits.T)]
+               sd_off[swapped], VDD * inv[role], VDD * step, *(VDD * bits.T), VDD * a, VDD * b]
     time = (cycle + FIRST_EDGE) * FAST_CYCLE
     table = np.column_stack([part for column in columns for part in (time, column)])
     np.savetxt(folder / integrator.DATA, table, fmt="% .8e")
-    (folder / integrator.PARAMETERS_FILE).write_text(f"g {G}\nvin {vin}\nvdac {vdac}\nbig {big}\n")
+    (folder / integrator.PARAMETERS_FILE).write_text(parameter_text(vin=vin, vdac=vdac, big=big))
+
+
+def parameter_text(**values):
+    """A .par file with the control's timing of write_run and the given values."""
+    values = {"g": G, "vin": 0.1, "vdac": 0.06, "big": 1.0, "clock": FAST_CYCLE, "width": WIDTH, "delay": DELAY,
+              "dead": DEAD, "first": FIRST_EDGE * FAST_CYCLE} | values
+    return "".join(f"{name} {value:g}\n" for name, value in values.items() if value is not None)
 
 
 def staircase_of(steps, start=0.0):
@@ -134,7 +149,7 @@ def rotation_case(periods, planted, big=1.05):
 @pytest.mark.parametrize("kind", ["offset", "step", "dac", "rotation"])
 @pytest.mark.parametrize("side", [-0.01, 0.01], ids=["inside", "past"])
 def test_figure_near_its_limit(tmp_path, capsys, kind, side, order):
-    limit = LIMITS[integrator.FIGURES[kind]]
+    limit = LIMITS[kind]
     target, other = limit * (1 + side), limit / 2
     pair = (target, -other) if order == "larger_first" else (-other, target)
     if kind == "offset":
@@ -236,12 +251,15 @@ SPOILS = {
     "empty_data": lambda folder: (folder / integrator.DATA).write_text(""),
     "text_line": lambda folder: replace_line(folder / integrator.DATA, 300, "Error: timestep too small"),
     "short_row": lambda folder: replace_line(folder / integrator.DATA, -1, "1.0e-05 0.1 1.0e-05"),
-    "nan": lambda folder: replace_line(folder / integrator.DATA, 40, " ".join(["1e-6", "nan"] * 9)),
-    "time_falls": lambda folder: replace_line(folder / integrator.DATA, 40, " ".join(["0.0", "0.0"] * 9)),
-    "no_vin": lambda folder: (folder / integrator.PARAMETERS_FILE).write_text(f"g {G}\nvdac 0.06\nbig 1\n"),
+    "nan": lambda folder: replace_line(folder / integrator.DATA, 40, " ".join(["1e-6", "nan"] * 11)),
+    "time_falls": lambda folder: replace_line(folder / integrator.DATA, 40, " ".join(["0.0", "0.0"] * 11)),
+    "no_vin": lambda folder: (folder / integrator.PARAMETERS_FILE).write_text(parameter_text(vin=None)),
+    "no_first": lambda folder: (folder / integrator.PARAMETERS_FILE).write_text(parameter_text(first=None)),
     "garbled_parameter": lambda folder: (folder / integrator.PARAMETERS_FILE).write_text(
-        f"g {G}\nvin 100m\nvdac 0.06\nbig 1\n"),
-    "zero_input": lambda folder: (folder / integrator.PARAMETERS_FILE).write_text(f"g {G}\nvin 0\nvdac 0.06\nbig 1\n"),
+        parameter_text().replace("vin 0.1", "vin 100m")),
+    "zero_input": lambda folder: (folder / integrator.PARAMETERS_FILE).write_text(parameter_text(vin=0)),
+    "half_cycle_width": lambda folder: (folder / integrator.PARAMETERS_FILE).write_text(parameter_text(width=9.5)),
+    "zero_clock": lambda folder: (folder / integrator.PARAMETERS_FILE).write_text(parameter_text(clock=0)),
 }
 
 
@@ -250,6 +268,49 @@ def test_bad_bench_output_fails(tmp_path, capsys, spoil):
     write_run(tmp_path, *step_case(34, np.zeros(34)))
     SPOILS[spoil](tmp_path)
     failure(tmp_path, "step", capsys)
+
+
+# control timing: the edges of the synthetic files cross half the supply an eighth of a cycle
+# before the nominal edge, between two samples a quarter cycle apart
+
+@pytest.mark.parametrize("kind", ["offset", "step"])
+@pytest.mark.parametrize("slip_at", [0.5, 12 * PERIOD + 3, 33 * PERIOD + 20], ids=["first", "middle", "last"])
+def test_control_that_slips_a_cycle_fails(tmp_path, capsys, kind, slip_at):
+    if kind == "offset":
+        integrated, sd = offset_case(34, [0.0, 0.0])
+        write_run(tmp_path, integrated, np.zeros(35), sd_on=sd, slip_at=slip_at, slip=1.0)
+    else:
+        write_run(tmp_path, *step_case(34, np.zeros(34)), slip_at=slip_at, slip=1.0)
+    error = failure(tmp_path, kind, capsys)
+    assert "slipped" in error or "edges of" in error
+
+
+@pytest.mark.parametrize("late", [-0.26, -0.24, 0.24, 0.26])
+def test_edges_just_inside_and_past_a_quarter_cycle(tmp_path, capsys, late):
+    write_run(tmp_path, *step_case(34, np.zeros(34)))
+    first = (FIRST_EDGE - 0.125 - late) * FAST_CYCLE
+    (tmp_path / integrator.PARAMETERS_FILE).write_text(parameter_text(first=first))
+    if abs(late) < 0.25:
+        figure(tmp_path, "step", capsys)
+    else:
+        assert f"{late:+.2f} fast cycles" in failure(tmp_path, "step", capsys)
+
+
+@pytest.mark.parametrize("cycles", [-1, 1], ids=["short", "long"])
+def test_period_with_a_cycle_too_few_or_too_many_fails(tmp_path, capsys, cycles):
+    write_run(tmp_path, *step_case(34, np.zeros(34)), slip_at=20 * PERIOD + 2, slip=-cycles)
+    assert "slipped" in failure(tmp_path, "step", capsys)
+
+
+@pytest.mark.parametrize("phase", ["a", "b", "step"])
+def test_missing_phase_fails(tmp_path, capsys, phase):
+    write_run(tmp_path, *step_case(34, np.zeros(34)))
+    path = tmp_path / integrator.DATA
+    table = np.loadtxt(path)
+    column = 2 * integrator.VECTORS.index(phase) + 1
+    table[len(table) // 2:, column] = 0.0
+    np.savetxt(path, table, fmt="% .8e")
+    assert "edges of" in failure(tmp_path, "step", capsys)
 
 
 def test_zero_dac_voltage_fails(tmp_path, capsys):
@@ -276,6 +337,8 @@ def control_levels(periods, stuck=False, exchange="both"):
     running = (cycle >= 0) & (cycle < PERIOD * periods)
     window = lambda first, length: running & (count >= first) & (count < first + length)
     a, ad, b, bd = window(0, WIDTH), window(DELAY, WIDTH), window(HALF, WIDTH), window(HALF + DELAY, WIDTH)
+    # A rises again at the run's end, as the control's does
+    a |= (cycle >= PERIOD * periods) & (count < WIDTH)
 
     # INV and the roles move on the falling edge inside the step cycle
     role = np.clip(np.floor((cycle - STEP_AT - 0.5) / PERIOD) + 1, 0, periods - 1).astype(int)
@@ -322,8 +385,7 @@ def run_ideal(folder, kind, periods=34, changes=None, **control):
     folder.mkdir(exist_ok=True)
     (folder / "control.spice").write_text("\n".join(lines + [pwl_source(name, high) for name, high in levels.items()])
                                           + "\n")
-    (folder / integrator.PARAMETERS_FILE).write_text(
-        "".join(f"{name} {value:g}\n" for name, value in ({"g": G, "big": 1.0} | parameters).items()))
+    (folder / integrator.PARAMETERS_FILE).write_text(parameter_text(**parameters))
     shutil.copy(IDEAL_DECK, folder)
     shutil.copy(KIT_SPICEINIT, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as init:

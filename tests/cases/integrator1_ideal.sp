@@ -83,6 +83,8 @@ let step = v(step)
 let sel0 = v(sel0)
 let sel1 = v(sel1)
 let sel2 = v(sel2)
-wrdata integrator1.data od_on sd_on od_off sd_off inv step sel0 sel1 sel2
+let a = v(a)
+let b = v(b)
+wrdata integrator1.data od_on sd_on od_off sd_off inv step sel0 sel1 sel2 a b
 .endc
 .end
