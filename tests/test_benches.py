@@ -81,9 +81,63 @@ def test_offset_bench_reads_planted_offset(tmp_path, planted_mv):
     assert figures["vos_mv"] == pytest.approx(planted_mv, rel=1e-3)
 
 
+SWING_GRID = 0.5 / 64
+SWING_POLE = math.hypot(1, 1 / 100)
+
+
 def swing_edge(gain, clip):
     """|vod| where A (1 - (vod / V)^2) falls to 1e4 (80 dB)."""
     return clip * math.sqrt(1 - 1e4 / gain)
+
+
+def swing_gain(gain, clip, drive):
+    """The stand-in's gain at 1 Hz with vd at drive, from vod = V tanh(A (vd - vod) / V)."""
+    low, high = 0.0, drive
+    for _ in range(100):
+        middle = (low + high) / 2
+        if middle < clip * math.tanh(gain * (drive - middle) / clip):
+            low = middle
+        else:
+            high = middle
+    return gain * (1 - (low / clip) ** 2) / SWING_POLE
+
+
+def swing_clip(gain, drive):
+    """The clip that puts the 80 dB edge of the stand-in at this drive."""
+    ratio = math.sqrt(1 - 1e4 * SWING_POLE / gain)
+    return drive / (ratio + math.atanh(ratio) / gain)
+
+
+def swing_runs(gain, high, low):
+    """ac runs of the bench's search on the stand-in: one at zero, then each side in turn."""
+    def level(value):
+        return 20 * math.log10(value / 1e4) if value > 1e3 else -20
+
+    runs, start, stride = 1, 2.75, 0.0625
+    for clip in (high, low):
+        held, lost, kept, lower = 0, 0, 0, 0
+        upper = level(swing_gain(gain, clip, 0))
+        drive = start
+        while drive:
+            value = swing_gain(gain, clip, drive)
+            runs += 1
+            if value >= 1e4:
+                held, upper = drive, level(value)
+                lower /= 2 if kept == 1 else 1
+                kept = 1
+            else:
+                lost, lower = drive, level(value)
+                upper /= 2 if kept == -1 else 1
+                kept = -1
+            if not lost:
+                drive, stride = min(held + stride, 3.3) * (held < 3.3), 2 * stride
+            else:
+                estimate = held + (lost - held) * upper / (upper - lower)
+                drive = math.floor(estimate / SWING_GRID) * SWING_GRID
+                drive = min(max(drive, held + SWING_GRID), math.ceil(lost / SWING_GRID) * SWING_GRID - SWING_GRID)
+                drive *= lost - held > SWING_GRID
+        start, stride = max(held, SWING_GRID), SWING_GRID
+    return runs
 
 
 def swing(tmp_path, gain, high, low):
@@ -103,11 +157,27 @@ def test_swing_bench_reads_both_edges(tmp_path, high, low):
     assert upper - lower - 0.02 < figures["vout_pp_v"] < upper - lower + 0.002
 
 
+@pytest.mark.parametrize("past", [1e-3, -1e-3])
+def test_swing_bench_keeps_the_grid_point_inside_the_edge(tmp_path, past):
+    # edge 1 mV past or short of the grid point at 2.75 V
+    clip = swing_clip(1e5, 2.75 + past)
+    figures = figures_of(swing(tmp_path, 1e5, clip, clip))
+    kept = 2.75 if past > 0 else 2.75 - SWING_GRID
+    assert figures["vout_high_v"] == pytest.approx(kept, abs=2e-4)
+    assert figures["vout_low_v"] == pytest.approx(-kept, abs=2e-4)
+    assert figures["vout_high_v"] < kept
+
+
 def test_swing_bench_run_count(tmp_path):
-    # a first op, the ac run at zero, then 0.5 V steps, six bisections and one op on each side
+    # a symmetric edge near 2.77 V, as at the corners: the run at zero, 2.75 V, 2.8125 V and two grid points
+    # around the estimate on the high side, the mirrored pair on the low side
+    log = swing(tmp_path, 1e5, 2.92, 2.92)
+    assert log.count("Doing analysis") == swing_runs(1e5, 2.92, 2.92) == 7
+
+
+def test_swing_bench_run_count_off_the_guess(tmp_path):
     log = swing(tmp_path, 1e5, 2.2, 1.6)
-    steps = sum(math.floor(swing_edge(1e5, clip) / 0.5) + 1 for clip in (2.2, 1.6))
-    assert log.count("Doing analysis") == 2 + steps + 2 * 6 + 2
+    assert log.count("Doing analysis") == swing_runs(1e5, 2.2, 1.6)
 
 
 def test_swing_bench_reads_a_narrow_range(tmp_path):

@@ -1,7 +1,7 @@
 * Stand-in for opamp1 whose differential output clips smoothly, for the swing bench test only.
 * vod = V tanh(A vin / V) with A = {standin_gain}, and V = {standin_high} for positive and {standin_low} for
 * negative outputs, followed by one pole at 100 Hz. The incremental gain is A (1 - (vod / V)^2).
-* The 1 MOhm nets are there because the swing bench reads those nodes back for its nodesets.
+* The 1 MOhm nets are there for the swing bench's nodesets, most of which it reads back from the first run.
 .subckt opamp1 inp inn outp outn vcm ibias cmfb_out cmfb_in vdd vss
 Bclip s vss V = v(inp,inn) > 0 ? {standin_high} * tanh({standin_gain} * v(inp,inn) / {standin_high})
 + : {standin_low} * tanh({standin_gain} * v(inp,inn) / {standin_low})
@@ -26,4 +26,8 @@ Rnode_vcn_mid vcn_mid vss 1meg noisy=0
 Rnode_etail etail vss 1meg noisy=0
 Rnode_etail_cm etail_cm vss 1meg noisy=0
 Rnode_eref eref vss 1meg noisy=0
+Rnode_o1p o1p vss 1meg noisy=0
+Rnode_o1n o1n vss 1meg noisy=0
+Rnode_ngp ngp vss 1meg noisy=0
+Rnode_ngn ngn vss 1meg noisy=0
 .ends opamp1
