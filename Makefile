@@ -66,19 +66,23 @@ rtl:
 
 # The control of integrator1 as a d_cosim library. vlnggen names the library after its first source and
 # writes it, with Verilator's folder, where it runs. It exits 0 even when Verilator fails, so the
-# library is removed first and looked for afterwards.
+# library is removed first and looked for afterwards. d_cosim takes the ports in Verilator's order,
+# which is not always the Verilog one, so the library is refused unless it matches the benches.
 CONTROL_SOURCES := rtl/integrator1_control.v rtl/phases.v rtl/fractal.v rtl/rotate3.v rtl/invswap.v
 .PHONY: control
 control: build/integrator1/integrator1_control.so
 
-build/integrator1/integrator1_control.so: $(CONTROL_SOURCES)
+build/integrator1/integrator1_control.so: $(CONTROL_SOURCES) benches/integrator1_pair.inc opsizer/cosim.py
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && ngspice vlnggen -- -j 2 --top-module integrator1_control $(abspath $(CONTROL_SOURCES)) > vlnggen.log 2>&1
 	@test -s $@ || { echo "vlnggen built no $@, see $(@D)/vlnggen.log"; exit 1; }
+	$(PYTHON) -m opsizer.cosim $(@D)/integrator1_control_obj_dir benches/integrator1_pair.inc || { rm -f $@; exit 1; }
 
-signoff: views
-	signoff run signoff/opamp1.toml
+# Every configuration runs whole, and the target fails when any of them fails.
+SIGNOFF_CONFIGS := signoff/opamp1.toml signoff/integrator1.toml
+signoff: views network control
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 unit: views design
 	$(PYTHON) -m pytest -q

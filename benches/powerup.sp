@@ -3,8 +3,16 @@
 .param vdd=3.3 vcm=1.65
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vcm vcm 0 pwl(0 0 10u {vcm})
-Ib vdd ibias 2u
+
+* reference held at its own supply
+* An ideal 2 uA source from vdd keeps driving ibias while vdd is near 0 V, which the reference
+* mirror cannot do. Hung from vdd, it left ff, 85 C with a time step too small at ibias just after
+* the kick was released.
+Vref vref 0 {vdd}
+Ib vref ibias 2u
+* the reference line's own capacitance
 Cib ibias 0 1p
+
 Xdut outn outp outp outn vcm ibias cmfb cmfb vdd 0 opamp1
 Clp outp 0 5p
 Cln outn 0 5p
@@ -18,7 +26,8 @@ Bkn outn 0 I = v(kick) * v(outn) / 10k
 * While the supply was below about 1.2 V, Newton's method diverged in the error amplifier's rppd
 * string at some points and the run stopped with a time step too small. 1 TOhm from every node to
 * ground keeps it converging.
-.option method=gear reltol=1e-4 rshunt=1e12
+* KLU factors the R and C netlist about three times faster than ngspice's default solver.
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 .save v(outp) v(outn)
 .tran 0.5u 60u uic
 .meas tran cm_ramp_mv find par('(v(outp)+v(outn))*500-1000*vcm') at=19u

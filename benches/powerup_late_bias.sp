@@ -26,7 +26,8 @@ Ikick outn outp pulse(0 20n 30u 10n 10n 100n 10u 4)
 * While the supply was below about 1.2 V, Newton's method diverged in the error amplifier's rppd
 * string at some points and the run stopped with a time step too small. 1 TOhm from every node to
 * ground keeps it converging.
-.option method=gear reltol=1e-4 rshunt=1e12
+* KLU factors the R and C netlist about three times faster than ngspice's default solver.
+.option method=gear reltol=1e-4 rshunt=1e12 klu
 .tran 0.2u 80u
 * A max over a window past the end of a run reads 0 in ngspice, so every figure uses
 * cm_end_mv, which fails when the run stops early.

@@ -8,8 +8,10 @@ Vcm vcm 0 pwl(0 0 1m {vcm})
 * reference mirror cannot do, so it hangs from a separate supply that is up from the start.
 Vref vref 0 {vdd}
 Ib vref ibias 2u
-* the reference line's own capacitance
-Cib ibias 0 1p
+* The reference line's own capacitance, 10 pF as from a bias distributor across the die, as in the
+* powerup_slow bench. Inside the large oscillation of a copy without the clamp XB8, the trapezoidal
+* run of this bench still stopped with a time step too small at ibias at tt, 27 C.
+Cib ibias 0 10p
 
 Xdut outn outp outp outn vcm ibias cmfb cmfb vdd 0 opamp1
 Clp outp 0 5p
@@ -25,7 +27,11 @@ Ikick outn outp pulse(0 20n 475u 10n 10n 100n 25u 22)
 * While the supply was below about 1.2 V, Newton's method diverged in the error amplifier's rppd
 * string at some points and the run stopped with a time step too small. 1 TOhm from every node to
 * ground keeps it converging.
-.option method=gear reltol=1e-4 rshunt=1e12
+* Trapezoidal integration keeps a growing oscillation growing at any time step, so the step is cut
+* once it shows. Gear damped a stand-in's oscillation near 4 MHz from 60 mV to 4 mV at this 2 us
+* largest step and at 50 ns alike (tests/test_powerup_benches.py).
+* KLU factors the R and C netlist about three times faster than ngspice's default solver.
+.option method=trap reltol=1e-4 rshunt=1e12 klu
 .tran 2u 1.1m
 * A max over a window past the end of a run reads 0 in ngspice, so every figure uses
 * cm_end_mv, which fails when the run stops early.

@@ -31,6 +31,10 @@ class IntegratorError(Exception):
     pass
 
 
+class RunRefused(IntegratorError):
+    """The data are read, but the run did not do what the control's parameters say, so no figure."""
+
+
 def read_data(path):
     """Time and the nine vectors of a wrdata file."""
     path = Path(path)
@@ -146,12 +150,12 @@ def check_timing(time, vectors, parameters):
         found = found[found < time[-1] - tolerance]
         label = f"{name} {'falling' if falling else 'rising'}"
         if len(found) != len(expected):
-            raise IntegratorError(f"{len(found)} edges of {label} where the control's timing gives {len(expected)}")
+            raise RunRefused(f"{len(found)} edges of {label} where the control's timing gives {len(expected)}")
         if len(found):
             late = found - expected
             worst = int(np.argmax(np.abs(late)))
             if abs(late[worst]) > tolerance:
-                raise IntegratorError(f"{label} edge {worst + 1} at {found[worst] * 1e6:.4f} us, "
+                raise RunRefused(f"{label} edge {worst + 1} at {found[worst] * 1e6:.4f} us, "
                                       f"{late[worst] / clock:+.2f} fast cycles from the control's timing: "
                                       f"the control slipped")
 
@@ -186,21 +190,11 @@ def check_coverage(inv, selections):
     """
     states = set(np.asarray(inv, bool).tolist())
     if states != {False, True}:
-        raise IntegratorError(f"INV stays {'high' if True in states else 'low'} in every judged period")
+        raise RunRefused(f"INV stays {'high' if True in states else 'low'} in every judged period")
     seen = {"".join("1" if bit else "0" for bit in reversed(row)) for row in np.asarray(selections, bool)}
     missing = [position for position in ROTATION_POSITIONS if position not in seen]
     if missing:
-        raise IntegratorError(f"rotation position {', '.join(missing)} (vin_select) never comes in the judged periods")
-
-
-def check_sign(steps, expected):
-    if expected == 0:
-        raise IntegratorError("the expected step is zero")
-    wrong = np.flatnonzero(np.sign(steps) != np.sign(expected))
-    if len(wrong):
-        first = wrong[0]
-        raise IntegratorError(f"period {first + 1} steps by {steps[first]:.6g} V against {expected:.6g} V expected, "
-                              f"the wrong sign ({len(wrong)} such periods)")
+        raise RunRefused(f"rotation position {', '.join(missing)} (vin_select) never comes in the judged periods")
 
 
 def step_differences(on, off):
@@ -209,8 +203,9 @@ def step_differences(on, off):
 
 
 def largest_deviation(measured, expected):
-    """Percent, the largest |measured / expected - 1|."""
-    check_sign(measured, expected)
+    """Percent, the largest |measured / expected - 1|; a step of the wrong sign reads 100% or more."""
+    if expected == 0:
+        raise IntegratorError("the expected step is zero")
     return 100 * float(np.max(np.abs(np.asarray(measured) / expected - 1)))
 
 
@@ -243,7 +238,6 @@ def window_means(differences):
 def rotation_error(od_on, od_off, expected):
     differences = step_differences(od_on, od_off)
     check_periods(len(differences), PERIODS_NEEDED["rotation"])
-    check_sign(differences, expected)
     return largest_deviation(window_means(differences), expected)
 
 
@@ -276,7 +270,7 @@ def figure(kind, folder):
         judge = {"step": step_error, "dac": dac_error, "rotation": rotation_error}[kind]
         return judge(samples["od_on"], samples["od_off"], expected_step(kind, parameters))
     except IntegratorError as error:
-        raise IntegratorError(f"{data_path}: {error}") from None
+        raise type(error)(f"{data_path}: {error}") from None
 
 
 def main(argv=None):
@@ -285,8 +279,12 @@ def main(argv=None):
         print(f"usage: python3 -m opsizer.integrator KIND FOLDER  (KIND is {', '.join(FIGURES)})", file=sys.stderr)
         return 2
     kind, folder = argv
+    # A refused run prints no figure, so its row fails, while input that cannot be read is an error.
     try:
         value = figure(kind, folder)
+    except RunRefused as error:
+        print(f"opsizer.integrator {kind}: no figure, the run is refused: {error}")
+        return 0
     except IntegratorError as error:
         print(f"opsizer.integrator {kind}: {error}", file=sys.stderr)
         return 1

@@ -102,6 +102,14 @@ def figure(folder, kind, capsys):
     return float(found.group(2))
 
 
+def refusal(folder, kind, capsys):
+    code = integrator.main([kind, str(folder)])
+    out, err = capsys.readouterr()
+    assert code == 0 and err == "", err
+    assert out.startswith(f"opsizer.integrator {kind}: no figure, the run is refused: {folder}") and "=" not in out
+    return out
+
+
 def failure(folder, kind, capsys):
     code = integrator.main([kind, str(folder)])
     out, err = capsys.readouterr()
@@ -195,13 +203,17 @@ def test_names_line_and_rows_of_equal_time_are_accepted(tmp_path, capsys):
     assert figure(tmp_path, "step", capsys) == plain
 
 
+# A step of the wrong sign is a measured step, and its deviation is 100% or more.
 @pytest.mark.parametrize("kind", ["step", "dac", "rotation"])
 @pytest.mark.parametrize("where", ["every", "one"])
-def test_step_of_wrong_sign_fails(tmp_path, capsys, kind, where):
+def test_step_of_wrong_sign_reads_far_past_the_limit(tmp_path, capsys, kind, where):
     planted = np.full(34, -2.0) if where == "every" else deviations(34, 0.0, -2.0)
     case = {"step": step_case, "dac": dac_case, "rotation": rotation_case}[kind]
     write_run(tmp_path, *case(34, planted / (3 if kind == "rotation" else 1)))
-    assert "wrong sign" in failure(tmp_path, kind, capsys)
+    value = figure(tmp_path, kind, capsys)
+    # the window of three periods takes a third of a single period's deviation
+    largest = 200 / 3 if kind == "rotation" and where == "one" else 200
+    assert value == pytest.approx(largest, rel=0.02)
 
 
 @pytest.mark.parametrize("kind", ["offset", "step", "dac", "rotation"])
@@ -228,7 +240,7 @@ def test_periods_without_every_inv_state_or_position_fail(tmp_path, capsys, kind
     if missing != "rotation":
         inv = np.full(34, missing == "inv_high")
     write_run(tmp_path, on, off, inv=inv, select=select)
-    assert ("INV stays" if missing != "rotation" else "rotation position 110, 101") in failure(tmp_path, kind, capsys)
+    assert ("INV stays" if missing != "rotation" else "rotation position 110, 101") in refusal(tmp_path, kind, capsys)
 
 
 def test_stuck_rotation_still_reads_its_figure(tmp_path, capsys):
@@ -281,7 +293,7 @@ def test_control_that_slips_a_cycle_fails(tmp_path, capsys, kind, slip_at):
         write_run(tmp_path, integrated, np.zeros(35), sd_on=sd, slip_at=slip_at, slip=1.0)
     else:
         write_run(tmp_path, *step_case(34, np.zeros(34)), slip_at=slip_at, slip=1.0)
-    error = failure(tmp_path, kind, capsys)
+    error = refusal(tmp_path, kind, capsys)
     assert "slipped" in error or "edges of" in error
 
 
@@ -293,13 +305,13 @@ def test_edges_just_inside_and_past_a_quarter_cycle(tmp_path, capsys, late):
     if abs(late) < 0.25:
         figure(tmp_path, "step", capsys)
     else:
-        assert f"{late:+.2f} fast cycles" in failure(tmp_path, "step", capsys)
+        assert f"{late:+.2f} fast cycles" in refusal(tmp_path, "step", capsys)
 
 
 @pytest.mark.parametrize("cycles", [-1, 1], ids=["short", "long"])
 def test_period_with_a_cycle_too_few_or_too_many_fails(tmp_path, capsys, cycles):
     write_run(tmp_path, *step_case(34, np.zeros(34)), slip_at=20 * PERIOD + 2, slip=-cycles)
-    assert "slipped" in failure(tmp_path, "step", capsys)
+    assert "slipped" in refusal(tmp_path, "step", capsys)
 
 
 @pytest.mark.parametrize("phase", ["a", "b", "step"])
@@ -310,7 +322,7 @@ def test_missing_phase_fails(tmp_path, capsys, phase):
     column = 2 * integrator.VECTORS.index(phase) + 1
     table[len(table) // 2:, column] = 0.0
     np.savetxt(path, table, fmt="% .8e")
-    assert "edges of" in failure(tmp_path, "step", capsys)
+    assert "edges of" in refusal(tmp_path, "step", capsys)
 
 
 def test_zero_dac_voltage_fails(tmp_path, capsys):
@@ -458,4 +470,4 @@ def test_ideal_stuck_rotation(tmp_path, big, reading):
 @pytest.mark.parametrize("exchange", ["input", "none"], ids=["dac_charge", "ad_and_bd"])
 def test_ideal_dac_without_the_exchange_fails(tmp_path, exchange):
     value, error = run_ideal(tmp_path, "dac", exchange=exchange)
-    assert value is None or value > LIMITS["dac_error_pct"], value
+    assert value is None or value > LIMITS["dac"], value

@@ -104,3 +104,28 @@ def test_run_that_stops_early_prints_no_figures(bench, run, short, tmp_path):
 def test_undriven_output_reads_far_past_the_limit(tmp_path):
     figures, _ = run_bench("powerup_fast", tmp_path, standin(outn=False))
     assert figures["od_end_mv"] > 1000
+
+
+# A differential tank near 4 MHz across the outputs (with the bench's 5 pF loads), whose net
+# conductance turns negative between two times and saturates at 0.1 V. With the window and the
+# conductance below, an oscillation grows from a 20 nA kick to 60 mV (gear) and 65 mV (trap) in
+# runs at a 5 ns largest step, while gear at a 2 us or a 50 ns largest step damped it to 4.2 mV,
+# under the rows' 10 mV.
+TANK = """* Stand-in for opamp1: a weakly growing oscillation near 4 MHz, for bench tests only.
+.subckt opamp1 inp inn outp outn vcm ibias cmfb_out cmfb_in vdd vss
+Lp outp mid 316.6u
+Ln mid outn 316.6u
+Rcp outp vcm 100k noisy=0
+Rcn outn vcm 100k noisy=0
+Bg outp outn I = (time > {start} && time < {stop} ? -{conductance} : 2u) * 0.1 * tanh((v(outp) - v(outn)) / 0.1)
+Rbias ibias vss 100k noisy=0
+Rcm cmfb_out vss 1meg noisy=0
+Rload vdd vss 33k noisy=0
+.ends opamp1
+"""
+
+
+@pytest.mark.parametrize("bench", ["powerup_slow", "powerup_slow_vcm"])
+def test_slow_ramp_sees_a_weakly_growing_oscillation(bench, tmp_path):
+    figures, _ = run_bench(bench, tmp_path, TANK.format(start="700u", stop="790u", conductance="5.5u"))
+    assert figures["od_ramp_mv"] == pytest.approx(62, rel=0.15)

@@ -7,11 +7,11 @@ opsizer is the Python package that sizes the opamp and turns its sizes file into
 ## Quick start
 
 ```
-make test        # gm/ID tables, design step, views, unit tests, then signoff run signoff/opamp1.toml
-make             # the views of opamp1 and the sign-off alone
+make test        # gm/ID tables, design step, views, unit tests, then signoff run on every configuration
+make             # the views and the sign-off alone
 ```
 
-`.ci/run` does the same on a clean clone after it has installed what is missing. The last line of the sign-off is its verdict.
+`.ci/run` does the same on a clean clone after it has installed what is missing. The last line of each sign-off is its verdict, and `make test` fails when any configuration fails.
 
 opsizer runs from the repository's root as `python3 -m opsizer STEP ...` (for example `python3 -m opsizer netlist designs/opamp1.sizes.toml build/cells/opamp1.spice`), or as `opsizer STEP ...` after `pip install .`. `python3 -m opsizer --help` lists the steps.
 
@@ -19,8 +19,8 @@ opsizer runs from the repository's root as `python3 -m opsizer STEP ...` (for ex
 
 | Command | What it does |
 |---|---|
-| `make` | builds every view of opamp1 into build/ and runs `signoff run signoff/opamp1.toml` |
-| `make test` | the unit tests (pytest) and the same sign-off |
+| `make` | builds every view of opamp1, the integrator's network and control into build/, and runs `signoff run` on signoff/opamp1.toml and signoff/integrator1.toml |
+| `make test` | the unit tests (pytest) and the same sign-offs |
 | `make design` | the gm/ID tables (build/gmid) and the design step (build/opamp1/design.toml) |
 | `make promote-design` | hand target: makes the design step's result the committed sizes, designs/opamp1.sizes.toml |
 | `make refine` | refine from the design step's result into build/opamp1/refined.toml (not part of `make test`; about seven minutes on 6 cores at the default budget of 12 batches) |
@@ -28,18 +28,18 @@ opsizer runs from the repository's root as `python3 -m opsizer STEP ...` (for ex
 | `make refine-study` | refine against the blind optimiser over three seeds at one budget, with the comparison table |
 | `make matching` | the placement and symmetry checks (also part of `make test`) |
 | `make network` | the switched-capacitor network of integrator1 from designs/integrator1.sizes.toml (build/cells/integrator1.spice) |
-| `make control` | the integrator's control (rtl/integrator1_control.v) as a d_cosim library with `ngspice vlnggen` (build/integrator1/integrator1_control.so) |
+| `make control` | the integrator's control (rtl/integrator1_control.v) as a d_cosim library with `ngspice vlnggen` (build/integrator1/integrator1_control.so), refused unless its port order is the benches' |
 | `make rtl` | the Icarus testbenches of the control logic and the filter (also part of `make test`) |
 | `make promote` | hand target: copies the built netlist and LEF over cells/opamp1.spice and lef/opamp1.lef |
 | `make input-range` | the input common-mode range of the schematic at the nine points (benches/input_range.sp) |
 
 `signoff` is the sign-off command installed on the machine. It judges DRC, LVS, extraction, the LEF, every specification row of signoff/opamp1.limits.toml after extraction at every corner, the committed views and the planted faults. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is listed in signoff/pending, which holds every figure not yet met and every part not yet built.
 
-The first integrator, integrator1, has its own configuration, signoff/integrator1.toml, which needs `make views network control` first. One run of its bench on the extracted opamp1 takes about 25 minutes of ngspice at one corner, and the whole sign-off reruns it fifteen times (three corners, and three for each of the four planted faults), so `make test` does not run it (doc/ci_budget.rst, doc/integrator1.rst). Its last run ended with SIGNOFF PASS.
+The first integrator, integrator1, has its own configuration, signoff/integrator1.toml, which needs `make views network control` first. Each of its four rows reads a bench of its own that holds only its run pair, on opamp1 extracted with C only, and `make test` runs its sign-off after opamp1's (doc/integrator1.rst, doc/ci_budget.rst).
 
 ## Tools
 
-The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `klayout` Python module), Magic and netgen (used by signoff), Icarus Verilog 13 and Yosys (for the control logic), patch, Python 3.11 with numpy, scipy, jinja2 and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The machine's default kit is sky130A, so the Makefile exports PDK=ihp-sg13g2 and every own ngspice run sets it too. `.ci/run` installs what is missing and runs `make test` on a clean clone.
+The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `klayout` Python module), Magic and netgen (used by signoff), Icarus Verilog 13, Yosys and Verilator (for the control logic and its d_cosim library), patch, Python 3.11 with numpy, scipy, jinja2 and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The machine's default kit is sky130A, so the Makefile exports PDK=ihp-sg13g2 and every own ngspice run sets it too. `.ci/run` installs what is missing and runs `make test` on a clean clone.
 
 ## Layout of the repository
 
@@ -50,7 +50,7 @@ The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `
 | designs/integrator1.sizes.toml | the capacitor units, switch sizes and plate parasitics of integrator1's switched-capacitor network |
 | opsizer/ | the sizing tool (design and refine steps, netlist template, guard-ring and matching checks, loop-gain arithmetic) |
 | opsizer/layout/ | the layout generator: the engine (canvas, rows, passives, routing, LEF) and the opamp1 floorplan in opamp1.py |
-| benches/ | ngspice testbenches that signoff runs on the extracted netlist, their shared starting guesses (opamp1.nodeset), and input_range.sp, which `make input-range` runs on the schematic |
+| benches/ | ngspice testbenches that signoff runs on the extracted netlist, their shared starting guesses (opamp1.nodeset, integrator1.nodeset), the integrator's shared pair include (integrator1_pair.inc), and input_range.sp, which `make input-range` runs on the schematic |
 | rtl/ | the control logic (fractal, phases, rotate3, invswap) and the triple sum and sinc4 filter, with Icarus testbenches in rtl/tb/ |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | cells/, lef/ | committed views, copies of the built ones made by `make promote` |
