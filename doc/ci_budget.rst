@@ -1,8 +1,7 @@
 CI time budget
 ==============
 
-CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cores. Each stage below was timed with two cores of this machine. The whole ``.ci/run`` took 1910 s (31 min 50 s) on a clean clone of commit 9724d02 with an empty HOME and the locked files beside it (``CI=true HOME=$(mktemp -d) taskset -c 2,3 bash .ci/run``, while another job used two other cores), and ``make test`` inside it 1907 s.
-
+CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cores. ``make test`` builds every view, runs the own tests and then ``signoff run`` whole on every configuration, opamp1 and integrator1 for now. The whole ``.ci/run`` took 2339 s (39 min) on a clean clone of commit f6a53ae with an empty HOME and the locked files beside it (``CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`` on an 8-core machine with nothing else running), green, with SIGNOFF PASS for both configurations. ``make test`` inside it took 2335 s. The stage times below are from that run, read from its log and from the times of the files that each stage wrote.
 
 .. list-table::
    :header-rows: 1
@@ -10,36 +9,42 @@ CI runs ``make test`` on a clean clone within 60 minutes on a machine with 2 cor
    * - Stage
      - Budget
      - Measured on 2 cores
-     - Run
+     - Notes
    * - installs (pip, packages already present)
-     - 5 min
-     - under 3 s
-     - ``.ci/run`` pip step, commit 9724d02
-   * - gm/ID tables (18 sweeps with their noise points), the design step and the views
-     - 5 min
-     - about 300 s
-     - ``make test`` at commit 9724d02, less the tests and the sign-off
-   * - own tests and RTL
-     - 5 min
-     - 136 s
-     - ``python3 -m pytest -q`` inside ``.ci/run``, commit 9724d02 (409 tests, the Icarus testbenches and the refine tests among them)
-   * - signoff opamp1 with faults, R and C
-     - 25 min
-     - about 1454 s
-     - ``signoff run signoff/opamp1.toml`` inside ``.ci/run``, commit 9724d02: drc 20 s, lvs 3 s, pex 20 s, spec 1264 s (twelve benches), three faults 127 s
-   * - placement and symmetry checks
-     - 1 min
+     - 3 min
      - under 5 s
-     - ``make matching`` inside ``.ci/run``, commit 9724d02
-   * - signoff integrator1 with faults
-     - 10 min
-     - not in CI
-     - one run of the integrator1 bench at tt on the R and C netlists took 24.5 minutes of ngspice on one core (``signoff sim`` on a scratch copy of signoff/integrator1.toml, with a deck that differs from the one of commit 9bf80aa only in comments). The whole sign-off runs the bench at three corners and reruns it at three corners for each of the four faults, fifteen runs: ``signoff run signoff/integrator1.toml`` at commit 9bf80aa took 85.6 minutes on 8 cores and 414.6 minutes of processor time (SIGNOFF PASS), about 3.5 hours on 2 cores, so it does not fit the budget and CI leaves it out
+     - the apt step installs only what the machine lacks, and nothing was missing
+   * - gm/ID tables (18 sweeps with their noise points), the design step and the views
+     - 6 min
+     - 462 s
+     - over its line by 1.7 minutes; the tables take 447 s of it
+   * - own tests and RTL
+     - 4 min
+     - 229 s
+     - 532 tests, the Icarus testbenches, the d_cosim library of the control and the refine tests among them
+   * - signoff opamp1 with faults, R and C
+     - 15 min
+     - 594 s
+     - drc 29 s, lvs 4 s, pex 27 s, spec 479 s (887 processor-seconds over twelve benches), three faults 114 s
+   * - signoff integrator1 with faults, opamp1 with C only
+     - 20 min
+     - 1041 s
+     - spec 534 s (twelve pair runs, 1042 processor-seconds, 70 to 100 s a run), four faults 506 s (twelve pair runs), drc 109 s beside them
+   * - placement and symmetry checks
+     - in the reserve
+     - under 5 s
+     - ``make matching``
+   * - signoff behavioural_loop with faults
+     - 7 min
+     - not built
+     - behavioural_loop:* in signoff/pending
    * - reserve
-     - 9 min
+     - 5 min
      - 
      - 
 
-A clean-clone run of ``.ci/run`` at commit 94b9596 was green in 2879 s, with ``make test`` at 2879 s and the opamp1 spec stage at 1932 s, but it shared the machine with a run of signoff/integrator1.toml (three to eight ngspice processes on the other cores and not pinned away from CI's two), so those times are not a 2-core measurement.
+The stages take 39 minutes, so the 7 minutes of the behavioural loop and the 5 of the reserve fit beside them with 9 minutes to spare. The gm/ID line is the one over its budget, and it is covered by the 5.1 minutes that the opamp1 sign-off leaves.
 
-The spec stage grew from 519 s at commit 813d869 to 1264 s. The R and C netlist of the common-centroid layout has 2492 wiring resistors (1043 in the first RC trial at commit 748d4ab), and the power-up benches, which take most of the stage, slowed down with it: in the run above the two 1 ms ramps took 974 s of ngspice time (382 s at 813d869) and the other power-up benches 488 s (194 s). The refine step is not part of CI; its tests are (about 2 minutes of the test stage, with two batches of real ngspice runs). On a new machine the pip step downloads numpy, scipy, jinja2, klayout and pytest, which has not been timed here. The apt step installs only what is missing from the machine image.
+The opamp1 spec stage took 1904 s in the review's clean-clone run at commit f8115e7 (2 cores of a busy machine), 3,300 of its about 3,700 processor-seconds in the five power-up benches and the swing bench. In the run above those six benches took 478 processor-seconds (powerup 79, powerup_slow 124, powerup_slow_vcm 120, powerup_fast 23, powerup_late_bias 27, swing 106). The loop and cmloop benches are now the largest (127 and 139), and nothing was done to them. doc/opamp1_sizing.rst (section Bench run time) gives what changed in the power-up and swing benches and the figures of the old and new decks at every point.
+
+integrator1 ran 24 pair runs: four benches at three corners, and three corners of its own pair for each of the four faults. The earlier six-copy bench took 414.6 processor-minutes for its fifteen runs at commit 9bf80aa, with opamp1 extracted with R and C. doc/integrator1.rst (sections Run time and solver, and R and C against C only) gives the measurements behind the four pair benches, C only and reltol 2e-3.

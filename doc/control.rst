@@ -260,6 +260,8 @@ Each of the three input capacitors of a side has three bottom-plate switches. in
 
 The phase enables do not glitch, because each is a flop or a gate of flops whose other inputs move only while the enable is held low. INV and vin_select move in the gap after Bd, where switch_ad and switch_dac are both low.
 
+d_cosim connects the library's ports in the order that Verilator lists them, which is the declaration order only as long as no output of the top module also clocks a block inside it. Verilator lists such an output first, so a version of this module that clocked fractal from ~b drove A where the benches expect B. ``make control`` therefore compares the order in Verilator's inputs.h and outputs.h with the d_cosim instance of benches/integrator1_pair.inc and removes a library that differs (opsizer.cosim).
+
 The terminal swap breaks before it makes. On the falling edge where INV moves, the terminal switch that was closed (straight or crossed) opens, and the other one closes on the next falling edge, one fast cycle later. With DEAD = 2 both edges lie in the gap, half a cycle after Bd falls and half a cycle before A rises. With one dead cycle the closing switch would move while A is high, so elaboration stops. The output side of the swap has lines of its own, straight_out and crossed_out. Each is its summing-node line ORed with a copy of it held by a flop on the rising fast edge, so it opens half a fast cycle after the summing-node side and closes on the same edge. The summing nodes are then isolated before the output switches release their channel charge, which depends on the output voltage (doc/integrator1.rst, section Circuit). rst closes the reset switches of the integrating capacitors as soon as reset is high and opens them on the clock edge where A first rises.
 
 .. list-table::

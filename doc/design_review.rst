@@ -81,7 +81,7 @@ A second reading, before the switched-capacitor work, found two cases in the con
    * - 2.1
      - The transistor-level integrator run applies only an opamp offset. If invswap swaps the opamp terminals but does not exchange Ad and Bd, the input charge also changes sign with INV and cancels at periods 8, 16, 24 and 32 together with the offset, so the converter loses its input and the check still passes. A wrong capacitor role in rotate3 (a gain other than 2/3) is just as invisible.
      - The integrator run also applies a 100 mV DC input, and checks that every period's step, less the offset part, has one sign and the 2/3 gain, for both INV states and all three rotation positions.
-     - covered: the step pair of the integrator1 bench and the input_step row, 0.228%, 0.218% and 0.237% at tt, ss and ff after R and C extraction (``signoff run signoff/integrator1.toml`` at commit 9bf80aa, spec stage). The step must keep one sign in every judged period, and both INV states and all three rotation positions must come among them. With tests/faults/invswap_no_exchange.patch the post refused the step pair at tt on the extracted netlist (16 periods of the wrong sign, own run), and the same fault fails the Icarus bench of the integrator's control (tests/test_rtl_control.py).
+     - covered: the step_pair bench and the input_step row, 0.050%, 0.081% and 0.068% at tt, ss and ff (the clean-clone CI run at commit f6a53ae, opamp1 extracted with C only). Both INV states and all three rotation positions must come among the judged periods. With tests/faults/invswap_no_exchange.patch the row read 200.0% at the three corners in the fault stage of that run (12 periods of the wrong sign), and the same fault fails the Icarus bench of the integrator's control (tests/test_rtl_control.py).
    * - 2.2
      - A hold counter that changes INV on the edge that ends phase B lets invswap exchange Ad and Bd while the input capacitor is still connected, which integrates up to 2 x C x Vin of wrong charge at each of the 23 INV changes of a conversion (S3, L0 = 64, N = 2048). Each module passes its own test.
      - INV changes only while A, B, Ad and Bd are all low. A joint RTL bench of fractal, phases and invswap asserts this at every INV change.
@@ -107,7 +107,7 @@ These cases were found in the signed-off design, by simulation of the schematic 
    * - B2
      - The loop bench reached its operating point only through ngspice's transient fallback, after failed gmin and source stepping, and on the first R and C netlist that fallback failed at tt, 0 C. Its starting guesses covered the signal path but not the bias and error-amplifier nodes. With only some of those added, gmin stepping at ss, 0 C once ended on a false solution with etail above 2 kV.
      - benches/opamp1.nodeset gives starting guesses for the signal, bias and error-amplifier nodes, and every bench includes it.
-     - the run logs of the sign-off at commit 813d869: no gmin, source or transient stepping in any operating point but the first one of the swing bench at ss and ff and the one at t = 0 of the ramp benches, where vdd is 0 V (dynamic gmin stepping, completed); signoff gave no fallback note.
+     - the run logs of the sign-off at commit 813d869: no gmin, source or transient stepping in any operating point but the first one of the swing bench at ss and ff and the one at t = 0 of the ramp benches, where vdd is 0 V (dynamic gmin stepping, completed); signoff gave no fallback note. Since the swing bench starts from benches/opamp1.nodeset, the clean-clone CI run at commit f6a53ae shows stepping only at t = 0 of four ramp runs (completed).
    * - B3
      - The extracted netlist had 28.5 uV of differential output in unity feedback without mismatch, from the same shared supply wire.
      - the supply branches of B1.
@@ -149,20 +149,42 @@ The third reading covered the transistor-level integrator and the refine step be
    * - 3.1
      - An offset row on the integrator output reads S(n) x 5 mV directly, 25% at period 8 for g = 0.25, so a correct integrator fails.
      - The row judges the voltage across the integrating capacitors (output less summing node, integrator side of the swap). Each summing node keeps its parasitic under 6% of one input capacitor (1.41% to 1.57% over the three corners, doc/integrator1.rst).
-     - the offset pair of the integrator1 bench and the offset_cancellation row: 0.432%, 0.401% and 0.469% at tt, ss and ff after R and C extraction of opamp1 (``signoff run signoff/integrator1.toml`` at commit 9bf80aa, spec stage). tests/test_integrator.py runs the ideal second simulation: a 5 mV offset reads 0.028%, and e(4) agrees with 4 x 3 C / C_I x 5 mV by hand within 10%.
+     - the offset_pair bench and the offset_cancellation row: 0.432%, 0.404% and 0.495% at tt, ss and ff (the clean-clone CI run at commit f6a53ae, opamp1 extracted with C only). tests/test_integrator.py runs the ideal second simulation: a 5 mV offset reads 0.028%, and e(4) agrees with 4 x 3 C / C_I x 5 mV by hand within 10%.
    * - 3.2
      - Run pairs with equal DAC charge cannot see an invswap that leaves the DAC switches unexchanged.
      - A DAC pair (bit +1 and -1, 60 mV) and the dac_step row against 3 C / C_I x Vdac. invswap drives the DAC switches from switch_dac, Bd with INV low and Ad with INV high.
-     - the dac pair and the dac_step row: 0.196%, 0.173% and 0.200% at tt, ss and ff in the same run. With the fault tests/faults/invswap_no_dac_exchange.patch the row read 99.6% at tt on the extracted netlist and on the schematic (own runs, doc/integrator1.rst section Faults). The fault also fails the Icarus bench of the control, and the ideal deck without the DAC exchange is refused by the post script (a step of the wrong sign).
+     - the dac_pair bench and the dac_step row: 0.040%, 0.066% and 0.036% at tt, ss and ff in the same run. With the fault tests/faults/invswap_no_dac_exchange.patch the row read 99.5% to 99.7% at the three corners in its fault stage. The fault also fails the Icarus bench of the control, and the ideal deck without the DAC exchange reads past the row's limit.
    * - 3.3
      - With equal capacitors a rotate3 stuck at one position is invisible.
      - A bench variant (integrator1_large) with one input capacitor per side 5% larger, and the rotation row on the mean of three periods.
-     - the rotation pair and row: 0.109%, 0.104% and 0.113% at tt, ss and ff in the same run. With the fault tests/faults/rotate3_stuck.patch the row read 0.804% at tt on the extracted netlist (0.805% on the schematic, own runs). In the ideal deck a stuck rotation reads +0.82% and -1.64% (tests/test_integrator.py), and the fault fails the Icarus bench of the control.
+     - the rotation_pair bench and row: 0.032%, 0.039% and 0.034% at tt, ss and ff in the same run. With the fault tests/faults/rotate3_stuck.patch the row read 0.801% to 0.804% at the three corners in its fault stage. In the ideal deck a stuck rotation reads +0.82% and -1.64% (tests/test_integrator.py), and the fault fails the Icarus bench of the control.
    * - 3.4
      - The integrator1 line of the CI budget held 48 transients of about 25 s each, far too few time points.
      - Time one run first and set the budget from it.
-     - timed, and still open for CI. One run of the bench at tt on the R and C netlists takes 24.5 minutes of ngspice (doc/ci_budget.rst), after the deck was made about four times faster (doc/integrator1.rst, section Run time and solver). The sign-off runs it fifteen times (three corners, and three for each of the four faults): 414.6 minutes of processor time at commit 9bf80aa, so CI on two cores cannot hold it and does not run it.
+     - timed and in CI: see case 4.3 of the fourth review, which replaced the one six-pair bench by four pair benches.
    * - 3.5
      - The refine comparison was undefined: evaluations of different cost, an infeasible blind result read as a win, one seed, area as a second objective.
      - Both optimisers are budgeted in ngspice runs and report the least current that meets every target at every point, or none with the worst margin, over three seeds, with area as the tie-break.
      - the comparison table of the sizing notes (section Refine step), from 16 batches a run at seeds 1 to 3.
+
+Fourth review
+-------------
+
+The fourth reading covered the behavioural loop, the opamp model and the cost of the integrator1 sign-off, with measurements of the integrator1 bench made at the same review. Two of its cases concern what is built now. The others stand with the blocks they concern, which are not built yet and are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - 4.3
+     - The integrator1 sign-off, 24 pair runs at about 7.4 minutes each on the R and C netlist, could not fit the CI budget of two cores.
+     - One bench per row, each with only its run pair, so a fault reruns one pair. The step, DAC and rotation benches run the 24 periods that their rows need. opamp1 is listed with C only, and reltol 2e-3 was kept after the solver measurements. The budget line is 20 minutes.
+     - the clean-clone ``.ci/run`` at commit f6a53ae on 2 idle cores (doc/ci_budget.rst): ``signoff run signoff/integrator1.toml`` took 1041 s against the 20-minute line, SIGNOFF PASS with all four faults caught, 70 to 100 s a pair run. The four figures with R and C and with C only at tt lie within 0.007 percentage points of each other (doc/integrator1.rst, section R and C against C only).
+   * - 4.9
+     - d_cosim changed its outputs 1 ns after an event, inside a time step, and after a rejected step the control ran one fast cycle early.
+     - The control's output delay is 250 ns, longer than the 200 ns largest step, and the post refuses a run whose A, B or step edges leave the grid of the control's parameters by a quarter of a fast cycle.
+     - the timing check of opsizer.integrator, which every post runs before it reads a figure. tests/test_integrator.py plants a slip of one fast cycle at the first, a middle and the last period, periods a cycle short and a cycle long, a phase that stops, and a first edge 0.24 and 0.26 cycles off either way, and the slips and the 0.26 cycle edges are refused. In ``signoff run signoff/integrator1.toml`` at commit 2d95728 every spec run passed the check and no run, faults included, reported that XSPICE's time fell behind d_cosim's (doc/integrator1.rst, section Control timing).

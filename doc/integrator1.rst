@@ -129,73 +129,136 @@ The switches add little. Each path of a capacitor has two gates in series, 7.5 k
 
 What sets the clock is the INV change. The straight and crossed connections exchange opamp1's outputs, so each output must move by the whole differential output od, which reaches 32 x 2 g Vin = 1.97 V after 32 periods of a 100 mV input. opamp1's outputs fall at only about 0.62 V/us (6 uA in XKP and XKN against the 8.4 pF Ahuja capacitors), so 2 V take 3.2 us, and the opamp must be settled again by the end of the next B. From the crossed switches closing to B falling there are 23.5 fast cycles: 2.35 us at 10 MHz and 4.7 us at 5 MHz. At 10 MHz the period after the INV change at period 28 (od = 1.72 V) was off by -27%, at 5 MHz by -0.10%. The bench therefore runs the fast clock at 5 MHz, with 2 us phases. In the converter the DAC loop keeps od small, so this is a property of the open-loop bench rather than of the chip.
 
-Bench
------
+Benches
+-------
 
-signoff/integrator1.toml has one bench, integrator1 (benches/integrator1.sp), because a figure names its bench and the four locked rows all read integrator1.*. Its deck holds the four run pairs side by side, six copies of the network with an opamp1 each, all driven by one control:
+Each locked row reads a bench of its own, and each bench holds only the run pair of its row: two copies of the network with an opamp1 each, driven by one control. A planted fault therefore reruns only the pair that its row names. The four decks share benches/integrator1_pair.inc, which holds the sources, the control, the options and the .control block, and each deck sets the values of its pair and places its two copies:
 
 .. list-table::
    :header-rows: 1
 
-   * - Pair
+   * - Bench
      - On copy
      - Off copy
+     - Periods judged
      - par values
-   * - offset
+   * - offset_pair
      - 5 mV source between n_p and opamp1's inp, zero input
-     - zero: zero input, equal capacitors
+     - zero input, equal capacitors
+     - 32
      - vin 0, vdac 0, big 1
-   * - step
+   * - step_pair
      - 100 mV differential input
-     - zero
+     - zero input
+     - 24
      - vin 0.1, vdac 0, big 1
-   * - dac
+   * - dac_pair
      - DAC bit +1, 60 mV, zero input
      - DAC bit -1
+     - 24
      - vin 0, vdac 0.06, big 1
-   * - rotation
+   * - rotation_pair
      - integrator1_large, 100 mV input
-     - zero
+     - integrator1_large, zero input
+     - 24
      - vin 0.1, vdac 0, big 1.05
 
-The rotation pair takes its zero-input steps from the copy with equal capacitors. At zero input only charge injection and the offset move charge, and the 5% larger capacitor changes that part by 5% of a step that is at most 1.7 uV, 0.003% of the input step (tt, extracted), so a copy of its own (the seventh of an earlier version) changed nothing that the row can see.
-
-The reset holds for two periods and 34 periods follow. After the transient the deck writes integrator1.data and integrator1.par of each pair into a folder of the pair's name in the run folder, on a uniform time scale of 20 ns, and the post runs ``python3 -m opsizer.integrator KIND`` on each folder. A pair whose data the post refuses prints no figure, so only its own row fails.
+The reset holds for two periods, and each run stops one fast cycle after the step edge of its last judged period. The deck then writes integrator1.data and integrator1.par into its run folder, on a uniform time scale of 20 ns, and the post runs ``python3 -m opsizer.integrator KIND`` on it. The rotation pair has a zero-input copy with the same larger capacitors, so that the difference of the two runs holds only the input's charge.
 
 The supply, vcm, vicm, the input and DAC voltages and ibias are ideal sources, because they come from outside the integrator. The reset comes in through adc_bridge, and every switch gate is driven through dac_bridge at 0 V and vdd with 1 ns edges. The fast clock is an XSPICE NAND gate fed back on itself with half a clock period of delay, started by one adc_bridge edge, so its edges are digital events and not breakpoints of the analog solution. The input branches float while the reset holds, so the deck sets rshunt = 1e12 for the operating point.
+
+Control timing
+--------------
+
+d_cosim changes its outputs a set delay after each input event, 1 ns unless the model gives another. When that change fell inside a time step, the step was rejected and d_cosim's time fell behind the analog time, and a review run saw the control one fast cycle early from then on (B falling at 35.702 us instead of 35.902 us), in the earlier bench on the R and C netlist too. The model now sets ``delay=250n``, longer than the 200 ns largest step, so every switch line moves 250 ns after its clock edge and no output change lands inside a step. The reset is released after two periods (10.4 us), so A first rises half a clock period and the latency later, at 10.75 us.
+
+The post checks the timing from the data before it reads any figure. The deck writes the fast clock period, WIDTH, DELAY, DEAD and the expected first rise of A into integrator1.par and saves A and B beside the markers. Every rising and falling edge of A and B and every rising edge of step must then lie within a quarter of a fast cycle of the grid that these give, with no edge missing or added up to the end of the run. A control that slips by a fast cycle moves every later edge by 200 ns and the run is refused, so its row gets no figure. tests/test_integrator.py plants a slip at the first, a middle and the last period, periods a cycle short and a cycle long, a phase that stops, and a first edge a quarter cycle off either way.
 
 Run time and solver
 -------------------
 
-Most of the run time goes to opamp1's extracted netlist: 196 transistors and about 4,000 wiring elements a copy, against 38 transistors in the schematic. An earlier version of the deck (seven copies, a pulse source as the clock, reltol 1e-4, a largest step of 20 ns, KLU) took 94.7 minutes of ngspice at tt on the extracted netlist. Four-period pieces of that deck on the extracted netlist, each changed in one more respect, read (own runs, one core each, several at a time on an 8-core machine):
+Most of the run time goes to opamp1's extracted netlist, 196 transistors a copy against 38 in the schematic. The network adds 80 transistors a copy. With opamp1 extracted with C only, a step pair run at tt took 16,518 Newton iterations over 5,119 accepted time points (ngspice's rusage, an own run of the deck that ``signoff sim`` wrote), and 82% of its time went to loading the devices. A period takes about 190 time points, nearly all of them within a few tens of nanoseconds of a switch edge, so the run time follows the number of edges and copies, not the clock period. Edges of 5 ns or 10 ns in place of 1 ns took 17% more iterations on a six-period piece.
+
+Every solver setting was tried on the four pairs at tt against a reference run, ngspice's default solver and reltol with a largest step of one fast clock period (200 ns), opamp1 extracted with C only (own runs of ``signoff sim signoff/integrator1.toml BENCH --corner tt`` at commit 2d4674d, with the deck changed in the one setting). A setting may stay only where every figure moves by less than a tenth of its limit:
 
 .. list-table::
    :header-rows: 1
 
-   * - Piece
-     - Time points
-     - ngspice time
-   * - the earlier deck
-     - 4251
-     - 651 s
-   * - clock as a digital gate
-     - 2142
-     - 352 s
-   * - and a largest step of 200 ns
-     - 1348
-     - 268 s
-   * - and reltol 1e-3
-     - 803
-     - 162 s
+   * - Setting
+     - offset_pair
+     - step_pair
+     - dac_pair
+     - rotation_pair
+     - Kept
+   * - reference
+     - 0.4437%
+     - 0.0449%
+     - 0.0488%
+     - 0.0307%
+     - 
+   * - reltol 2e-3
+     - 0.4325%
+     - 0.0501%
+     - 0.0395%
+     - 0.0319%
+     - yes: a quarter fewer Newton iterations (12,575 over 4,126 points for the step pair)
+   * - KLU
+     - 0.4433%
+     - 0.0397%
+     - 0.0493%
+     - time step too small at 73.05 us, node xon.r_p0
+     - no
+   * - largest step 100 ns
+     - 0.4504%
+     - time step too small at 73.05 us, node xon.r_p0
+     - 0.0430%
+     - 0.0320%
+     - no; a smaller step saves no time
 
-A trtol of 7 (``set xtrtol=7``; ngspice cuts trtol to 1 for any deck with XSPICE devices) took a third fewer time points again, but whole runs with it ended with a time step too small, on the schematic at tt and ff and on the extracted netlist at tt, with KLU and without it. The deck keeps trtol at 1.
+Every figure that the three settings gave lies within 0.011 percentage points of the reference, against a tenth of the limits, 0.1 and 0.02 points. The runs that stopped did so at the floating top plate of the first input capacitor (r_p0), the node where an earlier deck with a trtol of 7 stopped too. 73.05 us is the fast cycle in which the straight swap closes again after period 12. ngspice cuts trtol to 1 for any deck with XSPICE devices, and the deck keeps it there. A largest step of 1 us broke the offset row in the review's runs (a 253 mV jump between periods 1 and 2) and was not tried again.
 
-KLU and the default solver behave differently here. On the schematic, an eight-period piece took 47,282 Newton iterations with KLU and 3,984 without it: with KLU the periods with INV high take several times more time points and up to 18 iterations each, and d_cosim reports that XSPICE's time fell behind its own after rejected steps. On the extracted netlists the factorisation dominates, and KLU still wins: the whole deck at tt took 24.5 minutes with KLU (``signoff sim`` on a scratch copy of the configuration, with a deck that differs from the committed one only in comments) and had not finished after 66 minutes without it (three runs of ``signoff run`` side by side, stopped). The deck therefore asks for KLU.
+The decks therefore use ngspice's default solver, reltol 2e-3 and a largest step of 200 ns. The same R and C runs below show that this reltol is not a margin to spend: with opamp1 extracted with R and C, reltol 2e-3 stopped the DAC and rotation pairs with a time step too small at r_p0 (at 116.0 us and 95.06 us), where reltol 1e-3 completed all four. Every run of the sign-off with C only completed (section Figures).
+
+R and C against C only
+----------------------
+
+signoff/integrator1.toml lists opamp1 with C only, because its wiring resistors double the cost of every Newton iteration (the review measured device load 46% and factorisation 44% of the time with R and C, against 82% and 7% with C only) and no R and C set-up of the 24 pair runs fits CI's two cores. opamp1's own R and C sign-off stands in signoff/opamp1.toml. The four pairs were run once with each extraction at tt, with the same decks and options (own runs of ``signoff sim signoff/integrator1.toml BENCH --corner tt`` at commit 2d4674d, ngspice's default reltol, the configuration's parasitics changed in a work tree):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - C only
+     - R and C
+     - Difference
+   * - offset_cancellation
+     - 1.0%
+     - 0.4437%
+     - 0.4455%
+     - 0.002 points
+   * - input_step
+     - 1.0%
+     - 0.0449%
+     - 0.0498%
+     - 0.005 points
+   * - dac_step
+     - 1.0%
+     - 0.0488%
+     - 0.0558%
+     - 0.007 points
+   * - rotation
+     - 0.2%
+     - 0.0307%
+     - 0.0376%
+     - 0.007 points
+
+No figure moves by a tenth of its limit (0.1 points, 0.02 for rotation), so C only stands. At reltol 2e-3 the offset and step pairs read 0.4411% and 0.1015% with R and C against 0.4325% and 0.0501% with C only, and the other two stopped (section Run time and solver). An R and C run took 1,300 to 1,530 s of processor time against 150 to 200 s with C only, but the R and C runs shared a loaded machine, so that ratio is not a clean figure. The comparison is repeated whenever opamp1 or the network changes.
 
 Figures
 -------
 
-``signoff run signoff/integrator1.toml`` at commit 9bf80aa (one run on an 8-core machine, with four own runs beside it for part of the time; verdict SIGNOFF PASS) measured every row at the three corners after R and C extraction of opamp1 (2448 wiring resistors and 1727 fF of wiring). The spec stage took 1846 s with the three corners side by side. The switched-capacitor network has no layout, so its 260 kit devices are simulated from the netlist of designs/integrator1.sizes.toml, and mismatch was not simulated.
+``signoff run signoff/integrator1.toml`` at commit 2d95728 (an own run on an 8-core machine, verdict SIGNOFF PASS) measured every row at the three corners, opamp1 extracted with C only (1727 fF of wiring). The spec stage took 251 s with the twelve runs side by side. The switched-capacitor network has no layout, so its 130 kit devices a bench are simulated from the netlist of designs/integrator1.sizes.toml, and mismatch was not simulated. The clean-clone CI run of doc/ci_budget.rst gave the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -208,57 +271,54 @@ Figures
    * - offset_cancellation
      - 1.0%
      - 0.432%
-     - 0.401%
-     - 0.469%
+     - 0.404%
+     - 0.495%
    * - input_step
      - 1.0%
-     - 0.228%
-     - 0.218%
-     - 0.237%
+     - 0.050%
+     - 0.081%
+     - 0.068%
    * - dac_step
      - 1.0%
-     - 0.196%
-     - 0.173%
-     - 0.200%
+     - 0.040%
+     - 0.066%
+     - 0.036%
    * - rotation
      - 0.2%
-     - 0.109%
-     - 0.104%
-     - 0.113%
+     - 0.032%
+     - 0.039%
+     - 0.034%
 
-With the schematic of opamp1 in place of the extracted netlist, the same deck without KLU (own runs of ``signoff sim --schematic`` on a scratch copy of the configuration, about 5 minutes each) read 0.438%, 0.147%, 0.121% and 0.079% at tt, 0.403%, 0.166%, 0.150% and 0.085% at ss, and 0.483%, 0.163%, 0.135% and 0.088% at ff, in the order of the table.
+The step, DAC and rotation figures are a quarter to a third of those of the earlier six-copy bench (0.228%, 0.196% and 0.109% at tt), because their runs now end after 24 periods, where the differential output is about 1.5 V instead of 2 V. The largest deviations still come in the period after an INV change, where opamp1 has to move each output across the whole differential output: at tt the step pair reads -0.050% in period 21, after the change at period 20, and -0.003% to -0.04% elsewhere, the DAC pair -0.040% in period 17 and the rotation pair -0.032% in the window around period 13. The offset's part of the differential voltage across C_I reaches 18.70 to 18.79 mV at periods 4, 12, 20 and 28 and falls back to 0.081 mV at periods 8 and 32 and to 0.007 and 0.006 mV at periods 16 and 24, so the offset figure at tt is 0.081 / 18.79, as before. Cp / (6 C) alone would give 0.25%, and what makes up the rest was not traced.
 
-The ordinary periods of the input step are within -0.002% to -0.031% of 2 g Vin, growing with the output through opamp1's finite gain. The largest deviations come in the period after an INV change and grow with the output that opamp1 has to move across: in a run of the deck at tt on the extracted netlist (KLU, the run of the ci_budget line) -0.047% after period 12, -0.166% after period 28 and -0.229% after period 32, where the output is 1.97 V. The rotation figure takes its worst window, -0.109%, from the same periods, and the DAC figure its worst period, -0.196%, after period 32. The offset's part of the differential voltage across C_I (the on copy less the zero copy) reaches 18.70 to 18.79 mV at periods 4, 12, 20 and 28 and falls back to 0.081 mV at periods 8 and 32 and to 0.007 and 0.006 mV at periods 16 and 24, so the figure at tt is 0.081 / 18.79 (the signoff run's data). Cp / (6 C) alone would give 0.25%; what makes up the rest was not traced.
+No run of the sign-off, faults included, reported that XSPICE's time fell behind d_cosim's, and every run of the spec stage passed the post's timing check.
 
 Faults
 ------
 
-The four faults of signoff/integrator1.toml were each run at tt on the extracted netlist in own runs (``signoff sim`` of the bench in a work tree with the patch applied and ``make control`` run again, about 30 minutes each), and on the schematic in the same way (about 7 minutes each). Every one fails the row that its [[fault]] names:
+The sign-off reruns the pair of the row that each [[fault]] names at the three corners. In the run named above every fault was caught by that row (fault stage 228 s):
 
 .. list-table::
    :header-rows: 1
 
    * - Fault
      - Row named
-     - tt, extracted
-     - tt, schematic
+     - Reading at tt, ss and ff
    * - tests/faults/invswap_no_exchange.patch
      - input_step
-     - no figure: the post refused the step pair, whose 16 periods with INV high step by -61.5 mV against +61.5 mV expected (the DAC and rotation pairs likewise)
-     - the same, 16 periods
+     - 200.01% to 200.02%: the 12 periods with INV high step by -61.5 mV against +61.5 mV expected
    * - tests/faults/invswap_no_dac_exchange.patch
      - dac_step
-     - 99.6% (offset_cancellation 99.1%; no input_step or rotation figure, steps of the wrong sign)
-     - 99.6%
+     - 99.50% to 99.69%
    * - tests/faults/rotate3_stuck.patch
      - rotation
-     - 0.804% (no input_step or dac_step figure: two rotation positions never come)
-     - 0.805%
+     - 0.801% to 0.804%
    * - tests/faults/integrator1_inv_on_b_fall.patch
      - input_step
-     - no figure: 28 periods step with the wrong sign; offset_cancellation 1.69%
-     - no figure; offset_cancellation 1.77%
+     - no figure: the post refused each run, whose B lost one or two of its 24 rising edges after INV first moved inside Bd
 
-In the sign-off run itself the fault stage reran the whole bench at the three corners for each fault, twelve runs of about 25 to 30 minutes (eight side by side, then four), 3292 s in all, and caught every fault by the row that its [[fault]] names: invswap_no_exchange and integrator1_inv_on_b_fall left input_step without a figure at all three corners, invswap_no_dac_exchange read dac_step 99.62% to 99.66%, and rotate3_stuck read rotation 0.803% to 0.804%. The run ended with SIGNOFF PASS integrator1 after 85.6 minutes, 414.6 minutes of processor time.
+The last fault is caught by the timing check and not by a step error. In the smoke deck of the control (tests/cases/integrator1_control_cosim.sp, three periods with no analog load) its library moves INV half a fast cycle after B falls, with every phase in place, as the patch intends. In the integrator bench the same library lost a B pulse and a step pulse after INV first moved inside Bd, at all three corners, without any message from d_cosim. We did not find why. Its row fails, but the run does not show what a control that moves INV during the transfer does to the step.
+
+An earlier version of this patch clocked fractal from ~b. Verilator then lists b before a among the library's outputs, d_cosim maps its ports in Verilator's order, and the bench's switch lines came out exchanged (A where B belongs). ``make control`` now compares the library's port order (inputs.h and outputs.h in Verilator's folder) with the d_cosim instance of the benches and refuses a library that differs (opsizer.cosim, tests/test_cosim.py). The patch now samples B with a flop.
 
 The post script and its arithmetic were checked against the ideal second simulation (tests/test_integrator.py), where the step and DAC figures read below 0.01%, the offset figure 0.028% with 5 mV planted, and a stuck rotation +0.82% and -1.64%.

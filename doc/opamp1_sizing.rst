@@ -307,7 +307,7 @@ The layout is clean in the kit's DRC and matches the schematic in LVS. Its bound
      - 6 or more
      - 100 or less
 
-Every bench reaches its operating point by Newton's method from the starting guesses in benches/opamp1.nodeset, at every point, without gmin or source stepping and without the transient fallback. In the run at commit 642215d two kinds of operating point took ngspice's stepping instead. The first one of the swing bench, whose outputs are pulled apart, took dynamic gmin stepping at the ss and ff corners, which completed except at ss, 0 C, where gmin stepping failed and source stepping completed. The one at t = 0 of a ramp bench, where vdd is still 0 V, took dynamic gmin stepping at five of the 24 ramp runs, which completed. None took the transient fallback. The powerup bench starts from zero with ``uic``. The guesses must cover the bias and error-amplifier nodes as well as the signal path. With the bias nodes (vbp, vcp, vcn and the pMOS load nodes) left out, gmin stepping in the loop bench at ss, 0 C once ended on a false solution with etail above 2 kV.
+Every bench reaches its operating point by Newton's method from the starting guesses in benches/opamp1.nodeset, at every point, without gmin or source stepping and without the transient fallback. In the run at commit 642215d two kinds of operating point took ngspice's stepping instead. The first one of the swing bench, whose outputs are pulled apart, took dynamic gmin stepping at the ss and ff corners, which completed except at ss, 0 C, where gmin stepping failed and source stepping completed. The swing bench now starts its first run from benches/opamp1.nodeset as well, which adds guesses at o1p, o1n, ngp and ngn. In the clean-clone CI run at commit f6a53ae (doc/ci_budget.rst) no operating point of the swing bench took gmin or source stepping, and four ramp runs took dynamic gmin stepping at t = 0, which completed (powerup_fast at ss, powerup_slow at ss, 85 C and tt, 85 C, powerup_slow_vcm at tt, 85 C). The one at t = 0 of a ramp bench, where vdd is still 0 V, took dynamic gmin stepping at five of the 24 ramp runs, which completed. None took the transient fallback. The powerup bench starts from zero with ``uic``. The guesses must cover the bias and error-amplifier nodes as well as the signal path. With the bias nodes (vbp, vcp, vcn and the pMOS load nodes) left out, gmin stepping in the loop bench at ss, 0 C once ended on a false solution with etail above 2 kV.
 
 Supply wiring and the common-mode loop
 --------------------------------------
@@ -365,12 +365,107 @@ Four benches hold the ramps, each with ibias from its own 3.3 V supply, because 
 
 The 1 us cases end in the same state as the powerup bench, which runs at all nine points, so they run at the three corners only. The slow ramps run at all nine points, because the window where the cascodes are starved moves with both thresholds.
 
+Bench run time
+--------------
+
+On the R and C netlist the power-up and swing benches took most of the sign-off: 3,300 of about 3,700 processor-seconds of the spec stage in the review's clean-clone CI run at commit f8115e7. With the same rows, points and cases they took 478 of 887 in the clean-clone CI run at commit f6a53ae (doc/ci_budget.rst). The changes, each measured on the extracted netlist:
+
+* KLU factors the R and C netlist about three times faster than ngspice's default solver, and every power-up bench now asks for it. powerup_fast and powerup_late_bias changed in nothing else, so their rows in the comparison below are the check of KLU against the default solver. The other three changed in more than the solver, and their comparison covers all of it at once.
+* The powerup bench hangs its 2 uA reference from a supply of its own, as the other ramp benches do. Hung from the ramping vdd, the committed deck stopped with a time step too small at ibias just after the kick was released at ff, 85 C (``signoff run signoff/opamp1.toml --only spec`` at commit f91ba0d), so that row had no figure at that point.
+* The slow ramps integrate with the trapezoidal rule instead of gear. Gear damps an oscillation whose cycle is not resolved by its step, and it did so at any step we could afford: a stand-in whose outputs form a tank near 4 MHz with a negative conductance between 700 and 790 us reads 60 mV (gear) and 65 mV (trapezoidal) at a 5 ns largest step, but 4.2 mV with gear at the committed 2 us step and at 50 ns alike, under the rows' 10 mV. The trapezoidal rule reads 64 mV at 2 us, because it keeps a growing oscillation growing at any step and the truncation error then shortens the step. tests/test_powerup_benches.py runs this stand-in through both slow benches. The largest step stays 2 us, because in a trapezoidal run with KLU at 10 us the 1 ms ramp stopped with a time step too small at ibias while vdd was near 0.6 V.
+* The slow ramps give the reference line 10 pF instead of 1 pF. With 1 pF a trapezoidal run with KLU of a copy without the clamp XB8 stopped with a time step too small at ibias inside its oscillation, at tt, 27 C (reltol 1e-3 and 1e-4 alike), and with 10 pF it read 280.9 mV.
+* The swing bench searches each edge by regula falsi on the same 7.8 mV grid as before (section Offset, swing and noise), 7 ac runs a point instead of 28. At all nine points its three figures agree with the bisection's to 1e-10 V.
+
+Old and new decks at the nine points, in mV unless marked, committed decks of commit f91ba0d from the run named above, new decks from ``signoff sim signoff/opamp1.toml BENCH`` on the extracted netlist (own runs on an 8-core machine with the decks of commit 2d95728). The output common mode of every power-up bench agreed to 0.1 uV at every point where both decks gave a figure, and powerup_fast and powerup_late_bias agreed to 0.3 nV at their three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - powerup od_end, in uV, old / new
+     - powerup_slow od_ramp, old / new
+     - powerup_slow_vcm od_ramp, old / new
+   * - tt, 0 C
+     - 0.152 / 0.152
+     - 0.2478 / 0.2475
+     - 0.0673 / 0.0645
+   * - tt, 27 C
+     - 0.151 / 0.151
+     - 0.2492 / 0.2489
+     - 0.0771 / 0.0745
+   * - tt, 85 C
+     - 0.150 / 0.150
+     - 0.2571 / 0.2569
+     - 0.1095 / 0.1081
+   * - ss, 0 C
+     - 0.147 / 0.147
+     - 0.2423 / 0.2421
+     - 0.1465 / 0.1444
+   * - ss, 27 C
+     - 0.147 / 0.146
+     - 0.2465 / 0.2463
+     - 0.1527 / 0.1514
+   * - ss, 85 C
+     - 0.144 / 0.145
+     - 0.2540 / 0.2538
+     - 0.1590 / 0.1585
+   * - ff, 0 C
+     - 0.159 / 0.159
+     - 0.2614 / 0.2611
+     - 0.0579 / 0.0543
+   * - ff, 27 C
+     - 0.158 / 0.158
+     - 0.2619 / 0.2616
+     - 0.0582 / 0.0550
+   * - ff, 85 C
+     - no figure / 0.157
+     - 0.2647 / 0.2644
+     - 0.0621 / 0.0594
+
+The slow ramp's settled figure (od_end_mv) reads 0.16 to 0.21 uV with the trapezoidal rule, against 0.15 to 0.16 uV with gear, far below the 10 mV row.
+
+A copy of the extracted netlist without the four fingers of XB8 shows what the slow ramps were written for (own runs of the decks that signoff wrote, with those four devices deleted). The new powerup_slow read 280.9 mV at tt, 27 C and 326.4 mV at ss, 85 C, against the row's 10 mV. At ff, 0 C it stopped with a time step too small at ibias at 697 us, inside the oscillation, and the new powerup_slow_vcm stopped the same way at tt, 27 C (554 us), also without KLU. Such a run gives the row no figure, so the row fails, but it does not read the oscillation. Gear with KLU read it on the same copies, 280.5 mV in powerup_slow and 429.0 mV in powerup_slow_vcm at tt, 27 C, and the committed gear decks read 250 to 340 mV on the schematic without XB8 (section Power-up), but gear damps a weakly growing oscillation below the limit. We keep the trapezoidal rule, which either reads an oscillation or stops, over gear, which can pass one. The powerup, powerup_fast and powerup_late_bias benches read 0.15 uV of differential output on that copy at tt, because they pass the starved range of the supply within 10 us or 1 us, so only the slow ramps guard the clamp.
+
+Processor-seconds of ngspice, summed over the points, from the same runs (both on a loaded machine, so only the ratio is worth reading; doc/ci_budget.rst gives the clean CI figures):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Points
+     - Old
+     - New
+   * - powerup
+     - 9
+     - 474
+     - 161
+   * - powerup_slow
+     - 9
+     - 726
+     - 315
+   * - powerup_slow_vcm
+     - 9
+     - 750
+     - 284
+   * - powerup_fast
+     - 3
+     - 158
+     - 41
+   * - powerup_late_bias
+     - 3
+     - 197
+     - 40
+   * - swing
+     - 9
+     - 1040
+     - 173
+
 Offset, swing and noise
 -----------------------
 
 The offset bench reads the differential output in unity feedback of one mismatch sample. Over the 30 fixed-seed samples of the offset_sigma row at tt, 27 C after extraction (the run at commit 642215d), the mean is +0.013 mV, the sigma 0.723 mV (sample standard deviation) and the worst sample -1.626 mV. On the schematic (``signoff sim signoff/opamp1.toml offset --samples 30 --schematic`` at commit 813d869, the same sizes) the same seeds gave a mean of -0.094 mV, a sigma of 0.715 mV and a worst sample of +1.471 mV. The extracted netlist draws each finger as a device of its own, so the mismatch draws of the two netlists are not the same numbers. The row is a stretch row at 1 mV and is met. The layout of commit 813d869, with only the input pair common-centroid, read 0.926 mV (section Layout).
 
-The swing bench steps the DC differential output of the open-loop set-up and reads the incremental gain at 1 Hz, bisecting each edge of the range where it stays at or above 80 dB to 7.8 mV. The range is 5.44 to 5.58 V over the nine points. In runs on the schematic at tt 27 C, ss 85 C and ff 0 C, XOP leaves saturation first at the upper edge, at about 2.6 V of differential output, and the gain crosses 80 dB near 2.84 V as XKN and XGN reach their saturation voltage. The lower edge mirrors it.
+The swing bench steps the DC differential output of the open-loop set-up and reads the incremental gain at 1 Hz, and finds each edge of the range where it stays at or above 80 dB on a grid of 7.8 mV in the drive. The high side starts at 2.75 V and steps out until the gain is lost, then narrows the bracket by regula falsi on the gain in dB, and the low side starts at the mirror of the high edge. Edges near 2.75 V cost seven ac runs a point, against 28 for the bisection that the bench used before, and both searches land on the same grid point (section Bench run time). The range is 5.44 to 5.58 V over the nine points. In runs on the schematic at tt 27 C, ss 85 C and ff 0 C, XOP leaves saturation first at the upper edge, at about 2.6 V of differential output, and the gain crosses 80 dB near 2.84 V as XKN and XGN reach their saturation voltage. The lower edge mirrors it.
 
 The noise bench reads the input-referred density at 10 Hz, 1 kHz and 100 kHz in the open-loop set-up. At tt, 27 C after extraction it reads 982 nV/rtHz at 10 Hz, 92.4 nV/rtHz at 1 kHz and 16.8 nV/rtHz at 100 kHz. Fitted as W + K / f through the 1 kHz and 100 kHz figures, the flicker part equals the white floor of about 14 nV/rtHz near 41 kHz.
 

@@ -470,4 +470,4 @@ def test_ideal_stuck_rotation(tmp_path, big, reading):
 @pytest.mark.parametrize("exchange", ["input", "none"], ids=["dac_charge", "ad_and_bd"])
 def test_ideal_dac_without_the_exchange_fails(tmp_path, exchange):
     value, error = run_ideal(tmp_path, "dac", exchange=exchange)
-    assert value is None or value > LIMITS["dac"], value
+    assert value is not None and value > LIMITS["dac"], (value, error)
