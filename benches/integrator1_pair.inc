@@ -1,10 +1,12 @@
 * integrator1 run pairs: sources, control and the run, shared by the four pair benches
 * A pair bench sets periods (the periods its row judges), vin, vdac and big (the values of its .par
-* file), includes the network and this file, and places its on and off copies, each with an opamp1.
+* file), includes this file, which brings the network, and places its on and off copies, each with
+* an opamp1 of its own. width, delay and dead must equal the control's parameters.
 * Ideal elements: the supply, vcm, the input and DAC voltages and ibias are sources, because they come from
 * outside the integrator, and the control reaches the switch gates through XSPICE bridges at 0 V and vdd.
 * The clock is 5 MHz (2 us phases). After an INV change opamp1 must move each output by up to the whole
-* differential output, about 2 V after 32 periods, and its outputs fall at only about 0.6 V/us.
+* differential output, about 1.5 V after 24 periods of the step pair, and its outputs fall at only
+* about 0.6 V/us.
 .param vdd=3.3 vcm=1.65 signal=0.1 dac=0.06 offset=5m large=1.05
 .param clock=200n width=10 delay=1 dead=2 period={2 * (width + delay + dead) * clock}
 

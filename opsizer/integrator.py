@@ -146,7 +146,7 @@ def check_timing(time, vectors, parameters):
         found = edges(time, vectors[name], falling, threshold)
         start = parameters["first"] + cycles * clock
         count = int(np.floor((time[-1] - tolerance - start) / period)) + 1 if time[-1] - tolerance >= start else 0
-        expected = start + period * np.arange(max(count, 0))
+        expected = start + period * np.arange(count)
         found = found[found < time[-1] - tolerance]
         label = f"{name} {'falling' if falling else 'rising'}"
         if len(found) != len(expected):
@@ -156,8 +156,8 @@ def check_timing(time, vectors, parameters):
             worst = int(np.argmax(np.abs(late)))
             if abs(late[worst]) > tolerance:
                 raise RunRefused(f"{label} edge {worst + 1} at {found[worst] * 1e6:.4f} us, "
-                                      f"{late[worst] / clock:+.2f} fast cycles from the control's timing: "
-                                      f"the control slipped")
+                                 f"{late[worst] / clock:+.2f} fast cycles from the control's timing: "
+                                 f"the control slipped")
 
 
 def period_samples(time, vectors):

@@ -471,3 +471,12 @@ def test_ideal_stuck_rotation(tmp_path, big, reading):
 def test_ideal_dac_without_the_exchange_fails(tmp_path, exchange):
     value, error = run_ideal(tmp_path, "dac", exchange=exchange)
     assert value is not None and value > LIMITS["dac"], (value, error)
+
+
+def test_pair_include_has_the_control_parameters():
+    include = (ROOT / "benches" / "integrator1_pair.inc").read_text()
+    rtl = (ROOT / "rtl" / "integrator1_control.v").read_text()
+    for name in ("WIDTH", "DELAY", "DEAD"):
+        built = re.search(rf"parameter integer {name} = (\d+)", rtl)
+        written = re.search(rf"(?m)^\.param clock=\S+ .*\b{name.lower()}=(\d+)", include)
+        assert built and written and built.group(1) == written.group(1), name
