@@ -183,7 +183,7 @@ The fourth reading covered the behavioural loop, the opamp model and the cost of
    * - 4.3
      - The integrator1 sign-off, 24 pair runs at about 7.4 minutes each on the R and C netlist, could not fit the CI budget of two cores.
      - One bench per row, each with only its run pair, so a fault reruns one pair. The step, DAC and rotation benches run the 24 periods that their rows need. opamp1 is listed with C only, and reltol 2e-3 was kept after the solver measurements. The budget line is 20 minutes.
-     - the clean-clone ``.ci/run`` at commit f6a53ae on 2 idle cores (doc/ci_budget.rst): ``signoff run signoff/integrator1.toml`` took 1041 s against the 20-minute line, SIGNOFF PASS with all four faults caught, 70 to 100 s a pair run. The four figures with R and C and with C only at tt lie within 0.007 percentage points of each other (doc/integrator1.rst, section R and C against C only).
+     - the clean-clone ``.ci/run`` at commit f6a53ae on 2 idle cores (doc/ci_budget.rst): ``signoff run signoff/integrator1.toml`` took 1041 s against the 20-minute line, SIGNOFF PASS with all four faults caught, 70 to 100 s a pair run. A second such run, of commit b2560b0, took 1448 s, 4.1 minutes over the line, with the same time points and figures, and the whole CI run still ended in 46 minutes. The four figures with R and C and with C only at tt lie within 0.007 percentage points of each other (doc/integrator1.rst, section R and C against C only).
    * - 4.9
      - d_cosim changed its outputs 1 ns after an event, inside a time step, and after a rejected step the control ran one fast cycle early.
      - The control's output delay is 250 ns, longer than the 200 ns largest step, and the post refuses a run whose A, B or step edges leave the grid of the control's parameters by a quarter of a fast cycle.

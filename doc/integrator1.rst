@@ -258,7 +258,7 @@ No figure moves by a tenth of its limit (0.1 points, 0.02 for rotation), so C on
 Figures
 -------
 
-``signoff run signoff/integrator1.toml`` at commit 2d95728 (an own run on an 8-core machine, verdict SIGNOFF PASS) measured every row at the three corners, opamp1 extracted with C only (1727 fF of wiring). The spec stage took 251 s with the twelve runs side by side. The switched-capacitor network has no layout, so its 130 kit devices a bench are simulated from the netlist of designs/integrator1.sizes.toml, and mismatch was not simulated. The clean-clone CI run of doc/ci_budget.rst gave the same figures.
+``signoff run signoff/integrator1.toml`` at commit 2d95728 (an own run on an 8-core machine, verdict SIGNOFF PASS) measured every row at the three corners, opamp1 extracted with C only (1727 fF of wiring). The spec stage took 251 s with the twelve runs side by side. The switched-capacitor network has no layout, so its 130 kit devices a bench are simulated from the netlist of designs/integrator1.sizes.toml, and mismatch was not simulated. Both clean-clone CI runs of doc/ci_budget.rst gave the same figures.
 
 .. list-table::
    :header-rows: 1
