@@ -92,6 +92,11 @@ matching: layout
 	$(PYTHON) -m opsizer placement build/gds/opamp1.gds
 	$(PYTHON) -m opsizer symmetry build/signoff/opamp1/netlists/opamp1.spice
 
+# Every device drawn in the GDS with the finger count, width and length that the netlist gives it.
+.PHONY: fingers
+fingers: netlist layout
+	$(PYTHON) -m opsizer.fingers build/cells/opamp1.spice build/gds/opamp1.gds
+
 test: unit signoff matching
 
 # Hand target: copies the built views over the committed ones.
