@@ -1,4 +1,4 @@
-* opamp1 input-referred offset of one mismatch sample, in unity differential feedback
+* opamp1 input-referred offset and output common mode, in unity differential feedback
 * outp drives inn and outn drives inp, so the differential output equals the offset within 1/A.
 * vos_mv is the source in series with inp that models the offset, positive at the transistor side: a positive
 * offset drives outp above outn in open loop and reads as v(outp) - v(outn) > 0 here.
@@ -16,6 +16,7 @@ Cln outn 0 5p
 .control
 op
 let vos_mv = (v(outp) - v(outn)) * 1e3
-print vos_mv
+let cm_error_mv = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1e3
+print vos_mv cm_error_mv
 .endc
 .end

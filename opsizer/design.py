@@ -94,12 +94,13 @@ class Operating:
     gmid: float
 
 
-def bias(table, width, length, current, vds, vsb, diode=False):
-    """Operating point of a device of the given total width at a drain current in uA."""
+def bias(table, width, length, current, vds, vsb, diode=False, finger=gmid.WIDTH):
+    """Operating point of a device of the given total width, drawn in fingers of the given width, at a
+    drain current in uA."""
     current *= 1e-6
 
     def density(vgs):
-        return table.point(length, vgs, vgs if diode else vds, vsb, ("ids",))["ids"] * width
+        return table.point(length, vgs, vgs if diode else vds, vsb, ("ids",), finger)["ids"] * width
 
     low, high = (gmid.VDS[0], gmid.VDS[-1]) if diode else (gmid.VGS[1], gmid.VGS[-1])
     if not density(low) < current < density(high):
@@ -109,7 +110,7 @@ def bias(table, width, length, current, vds, vsb, diode=False):
         # vds follows vgs, and the current depends on vds only weakly, so this settles in a few rounds
         vgs = math.sqrt(low * high)
         for _ in range(60):
-            found = table.vgs_for_current(length, vgs, vsb, current / width)
+            found = table.vgs_for_current(length, vgs, vsb, current / width, finger)
             if found is None:
                 raise DesignError(f"{table.device} W/L = {width:g}/{length:g} um can't carry {current * 1e6:g} uA "
                                   f"as a diode at {table.corner}, {table.temp:g} C")
@@ -118,8 +119,8 @@ def bias(table, width, length, current, vds, vsb, diode=False):
                 break
             vgs = found
     else:
-        vgs = table.vgs_for_current(length, vds, vsb, current / width)
-    values = table.point(length, vgs, vgs if diode else vds, vsb)
+        vgs = table.vgs_for_current(length, vds, vsb, current / width, finger)
+    values = table.point(length, vgs, vgs if diode else vds, vsb, finger=finger)
     # PSP reports intrinsic capacitances, so the overlaps and the drain junction are added here.
     gate = values["cgg"] + values["cgsol"] + values["cgdol"]
     drain = values["cjd"] + values["cgdol"] + max(values["cdd"], 0.0)
@@ -169,36 +170,39 @@ def operating_points(design, nodes, load, point):
         entry = device[name]
         return entry["w"] * m, entry["l"]
 
+    def finger(name):
+        return device[name]["w"] / device[name]["ng"]
+
     ops = {}
     tail = vcm - 0.7
     for _ in range(6):
-        ops["input"] = bias(nmos, *size("input"), currents["input"], source - tail, tail)
+        ops["input"] = bias(nmos, *size("input"), currents["input"], source - tail, tail, finger=finger("input"))
         tail = vcm - ops["input"].vgs
-    ops["second"] = bias(pmos, *size("second"), currents["second_stage"], vdd - vcm, 0.0)
+    ops["second"] = bias(pmos, *size("second"), currents["second_stage"], vdd - vcm, 0.0, finger=finger("second"))
     first = vdd - ops["second"].vgs
-    ops["cascode"] = bias(nmos, *size("cascode"), currents["cascode"], first - source, source)
-    ops["sink"] = bias(nmos, *size("nunit", multiplier["sink"]), currents["sink"], source, 0.0)
-    ops["pcascode"] = bias(pmos, *size("pcascode"), currents["cascode"], drain - first, vdd - drain)
-    ops["load"] = bias(pmos, *size("punit", multiplier["load_fixed"]), currents["load_fixed"], vdd - drain, 0.0)
-    ops["cmfb"] = bias(pmos, *size("punit", multiplier["load_cmfb"]), currents["load_cmfb"], vdd - drain, 0.0)
-    ops["output_sink"] = bias(nmos, *size("nunit", multiplier["output_sink"]), currents["output_sink"], vcm, 0.0)
+    ops["cascode"] = bias(nmos, *size("cascode"), currents["cascode"], first - source, source, finger=finger("cascode"))
+    ops["sink"] = bias(nmos, *size("nunit", multiplier["sink"]), currents["sink"], source, 0.0, finger=finger("nunit"))
+    ops["pcascode"] = bias(pmos, *size("pcascode"), currents["cascode"], drain - first, vdd - drain, finger=finger("pcascode"))
+    ops["load"] = bias(pmos, *size("punit", multiplier["load_fixed"]), currents["load_fixed"], vdd - drain, 0.0, finger=finger("punit"))
+    ops["cmfb"] = bias(pmos, *size("punit", multiplier["load_cmfb"]), currents["load_cmfb"], vdd - drain, 0.0, finger=finger("punit"))
+    ops["output_sink"] = bias(nmos, *size("nunit", multiplier["output_sink"]), currents["output_sink"], vcm, 0.0, finger=finger("nunit"))
     common = vcm - 0.7
     for _ in range(6):
-        ops["negative_pair"] = bias(nmos, *size("negative_pair"), currents["negative_tail"], vcm - common, common)
+        ops["negative_pair"] = bias(nmos, *size("negative_pair"), currents["negative_tail"], vcm - common, common, finger=finger("negative_pair"))
         common = vcm - ops["negative_pair"].vgs
     width, length = size("triode")
-    triode = nmos.point(length, vdd - common, gmid.VDS[0], common)
+    triode = nmos.point(length, vdd - common, gmid.VDS[0], common, finger=finger("triode"))
     ops["triode_conductance"] = triode["gds"] * width
     half = currents["error_tail"] / 2
-    ops["error_load"] = bias(pmos, *size("punit", multiplier["error_load"]), half, 0.0, 0.0, diode=True)
+    ops["error_load"] = bias(pmos, *size("punit", multiplier["error_load"]), half, 0.0, 0.0, diode=True, finger=finger("punit"))
     etail = vcm - 1.2
     for _ in range(6):
-        ops["error_pair"] = bias(nmos, *size("error_pair"), half, vdd - ops["error_load"].vgs - etail, etail)
+        ops["error_pair"] = bias(nmos, *size("error_pair"), half, vdd - ops["error_load"].vgs - etail, etail, finger=finger("error_pair"))
         etail = vcm - ops["error_pair"].vgs
     currents_bias = currents["bias_branch"]
-    ops["vcp_diode"] = bias(pmos, *size("vcp_diode"), currents_bias, 0.0, 0.0, diode=True)
-    ops["vcn_lower"] = bias(nmos, *size("vcn_diode"), currents_bias, 0.0, 0.0, diode=True)
-    ops["vcn_upper"] = bias(nmos, *size("vcn_diode"), currents_bias, 0.0, ops["vcn_lower"].vgs, diode=True)
+    ops["vcp_diode"] = bias(pmos, *size("vcp_diode"), currents_bias, 0.0, 0.0, diode=True, finger=finger("vcp_diode"))
+    ops["vcn_lower"] = bias(nmos, *size("vcn_diode"), currents_bias, 0.0, 0.0, diode=True, finger=finger("vcn_diode"))
+    ops["vcn_upper"] = bias(nmos, *size("vcn_diode"), currents_bias, 0.0, ops["vcn_lower"].vgs, diode=True, finger=finger("vcn_diode"))
     nodes_found = {"tail": tail, "first": first, "negative_source": common, "error_tail": etail,
                    "cmfb": vdd - ops["error_load"].vgs}
     return ops, nodes_found

@@ -24,8 +24,17 @@ NOISE_LENGTHS = (0.5, 1.0, 2.0, 4.0, 8.0)
 NOISE_GMID = (4.0, 8.0, 12.0, 16.0, 20.0, 24.0)
 NOISE_VDS = 1.0
 NOISE_COLUMNS = ("gamma", "flicker")
+# Narrow fingers carry a few percent more or less per um than the 10 um device of the main sweep, which is
+# enough to move a mirror ratio, so each quantity is also swept at these finger widths, at VSB = 0 and on
+# every second VGS and VDS point, and looked up as a correction to the main sweep. Fingers wider than
+# WIDTH are taken as WIDTH.
+FINGERS = (0.5, 1.0, 2.0, 4.0, WIDTH)
+FINGER_VGS = VGS[::2]
+FINGER_VDS = VDS[::2]
 TABLE_KEYS = ("device", "corner", "process", "temp", "lengths", "vgs", "vds", "vsb", "noise_lengths", "noise_gmid",
-              *(f"q_{name}" for name in QUANTITIES), *(f"noise_{name}" for name in NOISE_COLUMNS))
+              "fingers", "finger_vgs", "finger_vds",
+              *(f"q_{name}" for name in QUANTITIES), *(f"f_{name}" for name in QUANTITIES),
+              *(f"noise_{name}" for name in NOISE_COLUMNS))
 FLICKER_HZ = 1e5
 THERMAL_HZ = 1e7
 BOLTZMANN = 1.380649e-23
@@ -124,10 +133,11 @@ def _header(device, process, temp):
              f".lib {_models()}/models/cornerMOShv.lib mos_{process}",
              f".temp {temp:g}",
              ".param length=1u",
+             f".param finger={WIDTH:g}u",
              f"vd d 0 {sign * 1.0}",
              f"vg g 0 {sign * 0.5}",
              "vb b 0 0",
-             f"xm d g 0 b {DEVICES[device]} w={WIDTH:g}u l={{length}} ng=1"]
+             f"xm d g 0 b {DEVICES[device]} w={{finger}} l={{length}} ng=1"]
     return lines, sign
 
 
@@ -142,16 +152,23 @@ def sweep_deck(device, process, temp):
             body += [f"alter vb dc={-sign * vsb:g}",
                      f"dc vg 0 {sign * VGS[-1]:g} {sign * (VGS[1] - VGS[0]):g} vd {sign * VDS[0]:g} {sign * VDS[-1]:g} {sign * (VDS[1] - VDS[0]):g}",
                      f"wrdata sweep_{k}_{j}.txt " + " ".join(probe), "destroy all"]
+    step = FINGER_VGS[1] - FINGER_VGS[0], FINGER_VDS[1] - FINGER_VDS[0]
+    for n, finger in enumerate(FINGERS[:-1]):
+        for k, length in enumerate(LENGTHS):
+            body += [f"alterparam finger={finger:g}u", f"alterparam length={length:g}u", "reset", "save " + " ".join(probe),
+                     "alter vb dc=0",
+                     f"dc vg 0 {sign * FINGER_VGS[-1]:g} {sign * step[0]:g} vd {sign * FINGER_VDS[0]:g} {sign * FINGER_VDS[-1]:g} {sign * step[1]:g}",
+                     f"wrdata finger_{n}_{k}.txt " + " ".join(probe), "destroy all"]
     body += [".endc", ".end"]
     return "\n".join(lines + body) + "\n"
 
 
-def _read_sweep(path):
+def _read_sweep(path, vgs=VGS, vds=VDS):
     rows = Path(path).read_text().split("\n")
     data = np.array([[float(word) for word in row.split()] for row in rows[1:] if row.strip()])
-    if data.shape != (len(VGS) * len(VDS), 1 + len(QUANTITIES)):
-        raise TableError(f"{path}: {data.shape[0]} rows, not {len(VGS) * len(VDS)}")
-    return data[:, 1:].reshape(len(VDS), len(VGS), len(QUANTITIES))
+    if data.shape != (len(vgs) * len(vds), 1 + len(QUANTITIES)):
+        raise TableError(f"{path}: {data.shape[0]} rows, not {len(vgs) * len(vds)}")
+    return data[:, 1:].reshape(len(vds), len(vgs), len(QUANTITIES))
 
 
 def noise_deck(device, process, temp, length, vgs):
@@ -177,7 +194,14 @@ def build(device, corner, process, temp, out_folder):
                 grid[k, j] = _read_sweep(Path(work) / f"sweep_{k}_{j}.txt")
         grid = np.abs(grid) if device == "pmos" else grid
         columns = {name: grid[..., n] / WIDTH for n, name in enumerate(QUANTITIES)}
-        table = Table(device, corner, process, temp, columns)
+        narrow = np.empty((len(FINGERS), len(LENGTHS), len(FINGER_VDS), len(FINGER_VGS), len(QUANTITIES)))
+        for n, finger in enumerate(FINGERS[:-1]):
+            for k in range(len(LENGTHS)):
+                narrow[n, k] = _read_sweep(Path(work) / f"finger_{n}_{k}.txt", FINGER_VGS, FINGER_VDS) / finger
+        narrow = np.abs(narrow) if device == "pmos" else narrow
+        narrow[-1] = grid[:, 0, ::2, ::2, :] / WIDTH
+        fingers = {name: narrow[..., n] for n, name in enumerate(QUANTITIES)}
+        table = Table(device, corner, process, temp, columns, fingers=fingers)
 
         gamma = np.empty((len(NOISE_LENGTHS), len(NOISE_GMID)))
         flicker = np.empty_like(gamma)
@@ -239,9 +263,9 @@ def build_all(limits_path, out_folder, jobs=None):
 class Table:
     """Per-um densities of one device over (L, VSB, VDS, VGS), and its noise points."""
 
-    def __init__(self, device, corner, process, temp, columns, noise=None):
+    def __init__(self, device, corner, process, temp, columns, noise=None, fingers=None):
         self.device, self.corner, self.process, self.temp = device, corner, process, float(temp)
-        self.columns, self.noise = columns, noise or {}
+        self.columns, self.noise, self.fingers = columns, noise or {}, fingers or {}
 
     def save(self, path):
         path = Path(path)
@@ -249,7 +273,9 @@ class Table:
         partial = path.with_suffix(".partial.npz")
         np.savez(partial, device=self.device, corner=self.corner, process=self.process, temp=self.temp,
                  lengths=LENGTHS, vgs=VGS, vds=VDS, vsb=VSB, noise_lengths=NOISE_LENGTHS, noise_gmid=NOISE_GMID,
+                 fingers=FINGERS, finger_vgs=FINGER_VGS, finger_vds=FINGER_VDS,
                  **{f"q_{name}": value for name, value in self.columns.items()},
+                 **{f"f_{name}": value for name, value in self.fingers.items()},
                  **{f"noise_{name}": value for name, value in self.noise.items()})
         partial.replace(path)
 
@@ -271,8 +297,10 @@ class Table:
                     raise TableError(f"gm/ID table {path} has no {', '.join(missing)}: {rebuild}")
                 meta = (str(data["device"]), str(data["corner"]), float(data["temp"]))
                 process = str(data["process"])
-                axes = [tuple(map(float, data[name])) for name in ("lengths", "vgs", "vds", "vsb", "noise_lengths", "noise_gmid")]
+                axes = [tuple(map(float, data[name])) for name in ("lengths", "vgs", "vds", "vsb", "noise_lengths", "noise_gmid",
+                                                                   "fingers", "finger_vgs", "finger_vds")]
                 columns = {name: data[f"q_{name}"] for name in QUANTITIES}
+                fingers = {name: data[f"f_{name}"] for name in QUANTITIES}
                 noise = {name: data[f"noise_{name}"] for name in NOISE_COLUMNS}
         except TableError:
             raise
@@ -281,11 +309,13 @@ class Table:
         if meta != (device, corner, float(temp)):
             raise TableError(f"gm/ID table {path} holds {meta[0]} at {meta[1]}, {meta[2]:g} C, not {device} at {corner}, {temp:g} C: {rebuild}")
         shape = (len(LENGTHS), len(VSB), len(VDS), len(VGS))
-        if (axes != [LENGTHS, VGS, VDS, VSB, NOISE_LENGTHS, NOISE_GMID]
+        narrow = (len(FINGERS), len(LENGTHS), len(FINGER_VDS), len(FINGER_VGS))
+        if (axes != [LENGTHS, VGS, VDS, VSB, NOISE_LENGTHS, NOISE_GMID, FINGERS, FINGER_VGS, FINGER_VDS]
                 or any(column.shape != shape for column in columns.values())
+                or any(column.shape != narrow for column in fingers.values())
                 or any(grid.shape != (len(NOISE_LENGTHS), len(NOISE_GMID)) for grid in noise.values())):
             raise TableError(f"gm/ID table {path} was swept on another grid: {rebuild}")
-        return cls(device, meta[1], process, meta[2], columns, noise)
+        return cls(device, meta[1], process, meta[2], columns, noise, fingers)
 
     def _place(self, axis, value, name, logarithmic=False):
         if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
@@ -296,8 +326,9 @@ class Table:
             low, high, value = math.log(low), math.log(high), math.log(value)
         return index, (value - low) / (high - low)
 
-    def point(self, length, vgs, vds, vsb=0.0, names=None):
-        """Quantities (all by default) per um of width at one bias, interpolated between grid points."""
+    def point(self, length, vgs, vds, vsb=0.0, names=None, finger=WIDTH):
+        """Quantities (all by default) per um of width at one bias, interpolated between grid points, for
+        fingers of the given width."""
         places = [self._place(LENGTHS, length, "L", True), self._place(VSB, vsb, "VSB"),
                   self._place(VDS, vds, "VDS"), self._place(VGS, vgs, "VGS")]
         # Currents and conductances change exponentially below threshold, so those are
@@ -310,15 +341,35 @@ class Table:
             for weight, index in corners:
                 sample = grid[index]
                 value += weight * (math.log(max(sample, 1e-30)) if name in POSITIVE else sample)
+            value += self._narrowing(name, finger, length, vds, np.array([vgs]))[0]
             found[name] = math.exp(value) if name in POSITIVE else value
         return found
 
-    def vgs_for_current(self, length, vds, vsb, density):
+    def _narrowing(self, name, finger, length, vds, vgs):
+        """What fingers of the given width add to one quantity over the 10 um device at each VGS: to its
+        logarithm where it is positive, to its value elsewhere."""
+        if finger >= WIDTH - 1e-9:
+            return np.zeros(len(vgs))
+        if not self.fingers:
+            raise TableError(f"the {self.device} table at {self.corner}, {self.temp:g} C holds no finger widths: rebuild it with `opsizer gmid`")
+        places = [self._place(FINGERS, finger, "finger width", True), self._place(LENGTHS, length, "L", True),
+                  self._place(FINGER_VDS, min(max(vds, FINGER_VDS[0]), FINGER_VDS[-1]), "VDS")]
+        narrow, wide = self.fingers[name], self.fingers[name][-1]
+        added = np.zeros(len(vgs))
+        for weight, (n, k, j) in _corners(places):
+            if name in POSITIVE:
+                step = np.log(np.maximum(narrow[n, k, j], 1e-30)) - np.log(np.maximum(wide[k, j], 1e-30))
+            else:
+                step = narrow[n, k, j] - wide[k, j]
+            added += weight * np.interp(vgs, FINGER_VGS, step)
+        return added
+
+    def vgs_for_current(self, length, vds, vsb, density, finger=WIDTH):
         """The VGS at which the drain current per um of width equals density, solved on the same
         interpolation as point(): log(ids) is linear in VGS between two grid points."""
         places = [self._place(LENGTHS, length, "L", True), self._place(VSB, vsb, "VSB"), self._place(VDS, vds, "VDS")]
         grid = self.columns["ids"]
-        logs = np.zeros(len(VGS))
+        logs = self._narrowing("ids", finger, length, vds, np.array(VGS))
         for weight, index in _corners(places):
             logs += weight * np.log(np.maximum(grid[index], 1e-30))
         target = math.log(density)

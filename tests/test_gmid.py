@@ -24,18 +24,18 @@ def table(device="nmos", corner="tt", temp=27.0):
     return gmid.Table.load(TABLES, device, corner, temp)
 
 
-def direct(device, length, vgs, vds, vsb, tmp_path):
-    """One ngspice operating point of a 10 um device, for comparison with the table."""
+def direct(device, length, vgs, vds, vsb, tmp_path, width=10.0):
+    """One ngspice operating point of a single-finger device, 10 um wide unless given, for comparison with the table."""
     sign = 1 if device == "nmos" else -1
     name = gmid.DEVICES[device]
     deck = "\n".join([
         f"* direct operating point of {name}",
         f".lib {gmid._models()}/models/cornerMOShv.lib mos_tt", ".temp 27",
         f"vd d 0 {sign * vds}", f"vg g 0 {sign * vgs}", f"vb b 0 {-sign * vsb}",
-        f"xm d g 0 b {name} w=10u l={length}u ng=1",
+        f"xm d g 0 b {name} w={width:g}u l={length}u ng=1",
         ".control", "op", *(f"print @n.xm.n{name}[{q}]" for q in ("ids", "gm", "gds")), ".endc", ".end", ""])
     text = gmid._ngspice(deck, tmp_path)
-    return {q: abs(gmid._printed(text, f"[{q}]")) / 10 for q in ("ids", "gm", "gds")}
+    return {q: abs(gmid._printed(text, f"[{q}]")) / width for q in ("ids", "gm", "gds")}
 
 
 def test_nine_points():
@@ -55,6 +55,36 @@ def test_lookup_between_grid_points(tmp_path, device, point):
     simulated = direct(device, *point, tmp_path)
     for quantity in ("ids", "gm", "gds"):
         assert looked[quantity] == pytest.approx(simulated[quantity], rel=0.04), quantity
+
+
+# a unit nMOS finger of the mirrors, and a pMOS load finger between two swept widths
+@pytest.mark.parametrize("device, point, width", [
+    ("nmos", (4.0, 0.85, 1.3, 0.0), 1.0),
+    ("pmos", (4.0, 1.0, 0.45, 0.0), 2.0),
+    ("pmos", (4.0, 1.0, 0.45, 0.0), 1.5),
+    ("nmos", (8.0, 1.2, 1.5, 0.45), 2.0),
+])
+def test_lookup_of_narrow_fingers(tmp_path, device, point, width):
+    looked = table(device).point(*point, finger=width)
+    wide = table(device).point(*point)
+    simulated = direct(device, *point, tmp_path, width)
+    assert looked["ids"] == pytest.approx(simulated["ids"], rel=0.006)
+    # without the correction the lookup misses by more than the correction leaves
+    assert abs(wide["ids"] / simulated["ids"] - 1) > 2 * abs(looked["ids"] / simulated["ids"] - 1)
+    for quantity in ("gm", "gds"):
+        assert looked[quantity] == pytest.approx(simulated[quantity], rel=0.04), quantity
+
+
+def test_current_inverse_of_narrow_fingers():
+    pmos = table("pmos")
+    vgs = pmos.vgs_for_current(4.0, 0.45, 0.0, 0.5e-6, 2.0)
+    assert pmos.point(4.0, vgs, 0.45, 0.0, ("ids",), 2.0)["ids"] == pytest.approx(0.5e-6, rel=1e-6)
+    assert vgs > pmos.vgs_for_current(4.0, 0.45, 0.0, 0.5e-6, 1.0)
+
+
+def test_finger_off_the_table_fails():
+    with pytest.raises(gmid.TableError, match="finger width = 0.4 lies off the table"):
+        table().point(4.0, 0.85, 1.3, 0.0, finger=0.4)
 
 
 def test_gmid_inverse():
@@ -133,7 +163,8 @@ def small_table(path, leave_out=(), **changes):
     """A table with the right names and axes whose columns are single values."""
     entries = {"device": "nmos", "corner": "tt", "process": "tt", "temp": 27.0, "lengths": gmid.LENGTHS,
                "vgs": gmid.VGS, "vds": gmid.VDS, "vsb": gmid.VSB, "noise_lengths": gmid.NOISE_LENGTHS,
-               "noise_gmid": gmid.NOISE_GMID}
+               "noise_gmid": gmid.NOISE_GMID, "fingers": gmid.FINGERS, "finger_vgs": gmid.FINGER_VGS,
+               "finger_vds": gmid.FINGER_VDS}
     entries.update({key: np.zeros(1) for key in gmid.TABLE_KEYS if key not in entries})
     entries.update(changes)
     path.parent.mkdir(exist_ok=True)
@@ -141,7 +172,7 @@ def small_table(path, leave_out=(), **changes):
         np.savez(file, **{key: value for key, value in entries.items() if key not in leave_out})
 
 
-@pytest.mark.parametrize("leave_out", [("q_gds",), ("noise_flicker",), ("process", "temp")])
+@pytest.mark.parametrize("leave_out", [("q_gds",), ("noise_flicker",), ("process", "temp"), ("f_ids",), ("fingers",)])
 def test_table_without_a_column_fails(tmp_path, leave_out):
     path = tmp_path / "nmos" / gmid.table_name("tt", 27.0)
     small_table(path, leave_out)
@@ -153,7 +184,9 @@ def on_grid(**changes):
     """Columns and noise points of the sweep's shape, with some entries replaced."""
     shape = (len(gmid.LENGTHS), len(gmid.VSB), len(gmid.VDS), len(gmid.VGS))
     noise = np.zeros((len(gmid.NOISE_LENGTHS), len(gmid.NOISE_GMID)))
+    narrow = (len(gmid.FINGERS), len(gmid.LENGTHS), len(gmid.FINGER_VDS), len(gmid.FINGER_VGS))
     entries = {f"q_{name}": np.zeros(shape, np.float32) for name in gmid.QUANTITIES}
+    entries |= {f"f_{name}": np.zeros(narrow, np.float32) for name in gmid.QUANTITIES}
     return entries | {"noise_gamma": noise, "noise_flicker": noise} | changes
 
 
@@ -161,6 +194,8 @@ def on_grid(**changes):
     {"vgs": gmid.VGS[:-1]}, {"lengths": (0.4,) + gmid.LENGTHS[1:]}, {"noise_gmid": gmid.NOISE_GMID[:-1]},
     {"q_gm": np.zeros((len(gmid.LENGTHS), len(gmid.VSB), len(gmid.VDS), len(gmid.VGS) - 1))},
     {"noise_flicker": np.zeros((len(gmid.NOISE_LENGTHS), len(gmid.NOISE_GMID) + 1))},
+    {"fingers": gmid.FINGERS[1:]},
+    {"f_ids": np.zeros((len(gmid.FINGERS) - 1, len(gmid.LENGTHS), len(gmid.FINGER_VDS), len(gmid.FINGER_VGS)))},
 ])
 def test_table_on_another_grid_fails(tmp_path, changes):
     path = tmp_path / "nmos" / gmid.table_name("tt", 27.0)

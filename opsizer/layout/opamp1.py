@@ -12,7 +12,7 @@ from dataclasses import dataclass, field, replace
 
 from .canvas import METAL4
 from .passives import Canopy, Resistors, chain_of
-from .rows import NTAP, NTAP_CLEAR, NWELL_MARGIN, PCELLS, PTAP, PTAP_CLEAR, Block, Finger, Ring, Row, Segment, chain, refingered
+from .rows import NTAP, NTAP_CLEAR, NWELL_MARGIN, PCELLS, PTAP, PTAP_CLEAR, Block, Finger, Ring, Row, Segment, chain
 from .routing import SUPPLY_SPACE, SUPPLY_TRUNK, Wiring
 
 NAME = "opamp1"
@@ -37,12 +37,6 @@ SUPPLY_BRANCHES = {"XOP": "output", "XON": "output", "XKP": "output", "XKN": "ou
                    "XGN": "output", "XE0": "error", "XE5": "error", "XE3": "error", "XE4": "error", "XB8": "clamp"}
 # gates, the clamp, and the input pair's ring and dummies carry no current at the operating point
 QUIET = ("quiet", "clamp", "guard")
-
-# Devices drawn in more fingers than the netlist gives, so that each half of a pair has a finger in
-# every quadrant, and each single device in the middle of a row is symmetric about the axis. LVS
-# merges the fingers again.
-SPLIT = {"XSP": 2, "XSN": 2, "XKP": 2, "XKN": 2, "XE0": 2, "XE5": 2, "XNP": 2, "XNN": 2, "XE1": 2, "XE2": 2, "XE3": 2, "XE4": 2,
-         "XB0": 2, "XB1": 2, "XB2": 2, "XB3": 2, "XB4": 2, "XB5": 2, "XB6": 2, "XB7": 2}
 
 # High-impedance nodes and the outputs keep an empty trunk column on each side. With the twin trunks
 # of o1p and o1n side by side, their 19 fF of coupling took about 4 deg of phase margin after extraction.
@@ -109,24 +103,22 @@ def branch(device, net, gate=False):
 def plan(devices, canvas):
     """Rows from the bottom up: the input pair, the sinks and the tail, the output sinks and bias, the
     negative conductance, the cascodes, the pMOS block and the sense resistors."""
-    # A pair device with an odd count of fingers is split once more, so that each row holds half.
-    splits = {name: SPLIT.get(name, 1) for name in devices}
+    # The layout draws exactly the netlist's fingers, so a pair device needs an even count to put half in each row.
     for name in DEVICE_PAIRS:
-        if name in devices and name not in ("XRP", "XRN") and devices[name].count * splits[name] % 2:
-            splits[name] *= 2
+        if name in devices and name not in ("XRP", "XRN") and devices[name].count % 2:
+            raise RuntimeError(f"{name} has {devices[name].count} fingers, which do not split over two facing rows")
 
     def finger(name):
         device = devices[name]
         drain, gate, source, _ = device.nets
-        one = Finger(name, branch(name, gate, gate=True), branch(name, drain), branch(name, source), PCELLS[device.model],
-                     device.finger, device.params["l"])
-        return refingered(one, splits[name]) if splits[name] > 1 else one
+        return Finger(name, branch(name, gate, gate=True), branch(name, drain), branch(name, source), PCELLS[device.model],
+                      device.finger, device.params["l"])
 
     def of(name, count):
         return [finger(name)] * count
 
     def fingers(name):
-        return devices[name].count * splits[name]
+        return devices[name].count
 
     def half(name):
         """A pair device's fingers in one of its two rows."""
@@ -176,15 +168,14 @@ def plan(devices, canvas):
     pair = facing([ends] + pattern, [ends] + [b if one is a else a for one in pattern], tap=None, cell="input_pair")
     rows = list(pair)
 
-    # sinks and the input pair's tail
-    sinks = dummy("XSP", "vss")
-    tail = (devices["XT"].count + 2) // 2
-    rows += facing([sinks] + half("XSP"), [sinks] + half("XSN"), of("XT", tail), of("XT", devices["XT"].count - tail))
-
-    # output sinks, error tails and the bias references
-    output = dummy("XKP", "vss.output")
+    # sinks, output sinks, error tails and the bias references, with the input pair's tail spread over
+    # the middles of both row pairs so that neither is wider than it must be
+    sinks, output = dummy("XSP", "vss"), dummy("XKP", "vss.output")
+    bias = whole("XB1") + whole("XB0") + whole("XB3")
+    split = tail_split(fingers("XT"), 1 + fingers("XSP") // 2, 1 + (fingers("XKP") + fingers("XE0")) // 2, len(bias))
+    rows += facing([sinks] + half("XSP"), [sinks] + half("XSN"), of("XT", split[0]), of("XT", split[1]))
     rows += facing([output] + half("XKP") + half("XE0"), [output] + half("XKN") + half("XE5"),
-                   whole("XB1") + whole("XB0") + whole("XB3"))
+                   bias + of("XT", split[2]), of("XT", split[3]))
 
     # negative conductance and its triode devices
     rows += facing(half("XGP") + half("XNP"), half("XGN") + half("XNN"))
@@ -200,11 +191,11 @@ def plan(devices, canvas):
 
     # pMOS block: cascodes, second stage, error loads and bias next to the nMOS cascodes, which keeps o1p
     # and o1n short, then the loads
-    pmos = facing([dummy("XPCP", "pp")] + half("XPCP") + half("XOP") + half("XE3"),
-                  [dummy("XPCN", "pn")] + half("XPCN") + half("XON") + half("XE4"), whole("XB4"), whole("XB8"), tap=None)
+    pmos = facing(half("XLP") + [dummy("XPCP", "pp")] + half("XPCP") + half("XOP") + half("XE3"),
+                  half("XLN") + [dummy("XPCN", "pn")] + half("XPCN") + half("XON") + half("XE4"), whole("XB4"), whole("XB8"), tap=None)
     pmos[1].tap = "ntap1"
     loads = dummy("XFP", "vdd")
-    pmos += facing([loads] + half("XFP") + half("XLP"), [loads] + half("XFN") + half("XLN"), whole("XB2"), whole("XB5"), tap=None)
+    pmos += facing([loads] + half("XFP"), [loads] + half("XFN"), whole("XB2"), whole("XB5"), tap=None)
     rows += pmos
 
     # common-mode sense resistors, one serpentine a side
@@ -228,6 +219,21 @@ def plan(devices, canvas):
                     least_x={net: CANOPY_GAP / 2 + 3.0 for net in ("xp", "xn", "outp", "outn")},
                     shields={"inp": guard, "inn": guard}, spaced=SPACED)
     return Plan(rows, rings, canopy, rows[2], wiring)
+
+
+def tail_split(tail, sinks_half, outputs_half, bias):
+    """Tail fingers in the middles of the sink rows (lower, upper) and of the output rows (lower, upper), the
+    widest of the four rows as narrow as it can be, counted in fingers."""
+    best = None
+    for sinks in range(tail + 1):
+        for lower in range(tail - sinks + 1):
+            upper = tail - sinks - lower
+            first = 2 * sinks_half + (sinks + 1) // 2
+            second = 2 * outputs_half + max(bias + lower, upper)
+            key = (max(first, second), tail - sinks)
+            if best is None or key < best[0]:
+                best = (key, ((sinks + 1) // 2, sinks // 2, lower, upper))
+    return best[1]
 
 
 def join(first, second):

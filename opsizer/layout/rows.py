@@ -1,7 +1,7 @@
 """Rows of transistor fingers that share diffusion, their tap rails and guard rings."""
 
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -276,11 +276,3 @@ def draw_implants(canvas, rows, rings):
     bottom = min(row.y - row.core_below for row in mos) - 0.3
     top = max(row.y + row.core_above for row in mos) + 0.3
     canvas.box(THICKOX, left, bottom, right, top)
-
-
-def refingered(finger, count):
-    """The finger split into count narrower fingers of the same device, which LVS merges again."""
-    width = snap(finger.width / count, 0.01)
-    if width < 0.3 or abs(width * count - finger.width) > 1e-6:
-        raise RuntimeError(f"{finger.device}: a {finger.width:g} um finger does not split into {count} on the 10 nm grid")
-    return replace(finger, width=width)
