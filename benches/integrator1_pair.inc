@@ -53,10 +53,10 @@ Aoutputs [d_a d_a_n d_b d_b_n d_in0 d_in0_n d_in1 d_in1_n d_in2 d_in2_n d_cm0 d_
 * The input branches float while the reset holds (every phase is low), which leaves the operating point
 * without a DC path at their plates. 1 TOhm from every node to ground gives one. ngspice sets trtol
 * to 1 for a deck with XSPICE devices, and a trtol of 7 ended runs with a time step too small.
-* The largest step is one clock period, so that a quiet phase takes ten steps. reltol 2e-3 takes a
-* quarter fewer Newton iterations than the default and moved no figure by 0.02 points at tt. KLU
-* stopped the rotation pair with a time step too small at a floating top plate.
-.option method=gear rshunt=1e12 reltol=2e-3
+* The largest step is one clock period, so that a quiet phase takes ten steps. reltol stays at its
+* default: at 2e-3 the step and DAC pairs stopped with a time step too small at the floating top
+* plate r_p0 at ff, and so did KLU in the rotation pair at tt.
+.option method=gear rshunt=1e12
 .save v(out_p_on) v(out_n_on) v(sum_p_on) v(sum_n_on) v(out_p_off) v(out_n_off) v(sum_p_off) v(sum_n_off)
 .save v(inv) v(step) v(sel0) v(sel1) v(sel2) v(a) v(b)
 

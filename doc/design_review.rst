@@ -188,3 +188,37 @@ The fourth reading covered the behavioural loop, the opamp model and the cost of
      - d_cosim changed its outputs 1 ns after an event, inside a time step, and after a rejected step the control ran one fast cycle early.
      - The control's output delay is 250 ns, longer than the 200 ns largest step, and the post refuses a run whose A, B or step edges leave the grid of the control's parameters by a quarter of a fast cycle.
      - the timing check of opsizer.integrator, which every post runs before it reads a figure. tests/test_integrator.py plants a slip of one fast cycle at the first, a middle and the last period, periods a cycle short and a cycle long, a phase that stops, and a first edge 0.24 and 0.26 cycles off either way, and the slips and the 0.26 cycle edges are refused. In ``signoff run signoff/integrator1.toml`` at commit 2d95728 every spec run passed the check and no run, faults included, reported that XSPICE's time fell behind d_cosim's (doc/integrator1.rst, section Control timing).
+
+Common mode after extraction
+----------------------------
+
+A review run of commit f8115e7 read the output common mode of opamp1 after R and C extraction 34 to 45 mV above vcm at the nine points, against 5 to 7 mV on the schematic, and an operating point at ss, 0 C that drew 5 uA more than the other decks. Its cases and what covers each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - The output common mode sat +40.8 mV from vcm at tt, 27 C after extraction. The floorplan split 20 devices into narrower fingers than the netlist gave, so the mirrors mixed 1 and 2 um nMOS fingers and 2 and 4 um pMOS fingers, and the narrow-width effect moved their ratios. A schematic with the layout's fingers read +40.7 mV, the extracted netlist +40.7 mV.
+     - Every mirror is a count of equal fingers (nMOS 1/4 um, pMOS 2/4 um). The tail is spread over both nMOS row pairs and the fixed loads sit in the pMOS cascode rows, which keeps the layout at 26873 um^2.
+     - the own row output_common_mode (within 20 mV at the nine points): +3.50 to +7.90 mV in ``signoff run signoff/opamp1.toml`` at commit 7d3a98e, SIGNOFF PASS (the sizing notes, section Output common mode).
+   * - C2
+     - The schematic did not draw the fingers that the layout drew, so no schematic run could predict the extracted one.
+     - The sizes file gives every device's finger count, the netlist renders it, and the layout draws exactly those fingers and refuses a pair device with an odd count.
+     - ``make fingers`` and tests/test_fingers.py: Magic's extraction of the GDS matched finger by finger to the netlist. On the layout of commit 2ae9d88 it named exactly the 20 split devices; on the current layout all 86 devices match. Its own tests change one device's finger count and one device's width in a small netlist, in both orders, and each fails.
+   * - C3
+     - The design step read gm/ID tables of 10 um fingers only, so its operating points were off for the 1 and 2 um fingers in use.
+     - ``opsizer gmid`` also sweeps 0.5, 1, 2 and 4 um fingers, and the design step looks each device up at its finger width.
+     - tests/test_gmid.py compares the lookup at 1, 1.5 and 2 um with direct ngspice operating points (current within 0.6%); the prediction-agreement test stays within every tolerance (DC gain now 0.6 dB from the schematic, 1.2 dB before).
+   * - C4
+     - 7 of 30 mismatch samples at tt, 27 C had the output common mode more than 50 mV from vcm.
+     - C1 took the mean from +41 mV to +7 mV; the sigma stays about 11 mV.
+     - the own row output_common_mode_mismatch (30 fixed-seed samples, within 50 mV): -13.8 to +29.5 mV, mean +7.0 mV, sigma 11.0 mV, in the same run.
+   * - C5
+     - An operating-point deck read 78.3 uA at ss, 0 C against 73.2 uA in others, with 5 uA in no channel and the internal bulk nodes of XRP and XRN at -9.4 mV.
+     - not a fault of the circuit: with guesses on the outputs and cmfb only, ngspice fell back to its transient operating point, whose branch currents still hold the displacement current of its last step. Newton from that point, and every supply ramp, reach the one state at 3.3 V. Two states exist only between 1.21 and 1.25 V of supply.
+     - own decks run by hand, given in the sizing notes (section Operating points). Every bench starts from benches/opamp1.nodeset, and no log of the sign-off run at commit 7d3a98e holds the transient fallback. The power-up rows end at vcm at every point.

@@ -217,7 +217,7 @@ Every solver setting was tried on the four pairs at tt against a reference run, 
 
 Every figure that the three settings gave lies within 0.011 percentage points of the reference, against a tenth of the limits, 0.1 and 0.02 points. The runs that stopped did so at the floating top plate of the first input capacitor (r_p0), the node where an earlier deck with a trtol of 7 stopped too. 73.05 us is the fast cycle in which the straight swap closes again after period 12. ngspice cuts trtol to 1 for any deck with XSPICE devices, and the deck keeps it there. A largest step of 1 us broke the offset row in the review's runs (a 253 mV jump between periods 1 and 2) and was not tried again.
 
-The decks therefore use ngspice's default solver, reltol 2e-3 and a largest step of 200 ns. The same R and C runs below show that this reltol is not a margin to spend: with opamp1 extracted with R and C, reltol 2e-3 stopped the DAC and rotation pairs with a time step too small at r_p0 (at 116.0 us and 95.06 us), where reltol 1e-3 completed all four. Every run of the sign-off with C only completed (section Figures).
+The decks first used reltol 2e-3, and the same R and C runs below showed that this reltol was no margin to spend: with opamp1 extracted with R and C, reltol 2e-3 stopped the DAC and rotation pairs with a time step too small at r_p0 (at 116.0 us and 95.06 us), where reltol 1e-3 completed all four. With the opamp1 of commit 7d3a98e (mirrors in equal fingers, C only) reltol 2e-3 stopped the step and DAC pairs at ff the same way, at 73.05 us and 114.65 us, in ``signoff run signoff/integrator1.toml``. The step pair's deck of that run, rerun by hand at ff, stopped again at 73.05 us with the largest Gear order cut to 2, and completed in 137 s with the default reltol. So the decks now use ngspice's default solver and reltol with a largest step of 200 ns, the reference of the table above, at about a third more time a run.
 
 R and C against C only
 ----------------------
@@ -258,7 +258,7 @@ No figure moves by a tenth of its limit (0.1 points, 0.02 for rotation), so C on
 Figures
 -------
 
-``signoff run signoff/integrator1.toml`` at commit 2d95728 (an own run on an 8-core machine, verdict SIGNOFF PASS) measured every row at the three corners, opamp1 extracted with C only (1727 fF of wiring). The spec stage took 251 s with the twelve runs side by side. The switched-capacitor network has no layout, so its 130 kit devices a bench are simulated from the netlist of designs/integrator1.sizes.toml, and mismatch was not simulated. Both clean-clone CI runs of doc/ci_budget.rst gave the same figures.
+``signoff run signoff/integrator1.toml`` in the work tree of commit 7d3a98e with the default reltol (an own run on an 8-core machine, verdict SIGNOFF PASS) measured every row at the three corners, opamp1 extracted with C only (1847 fF of wiring). The spec stage took 448 s with the twelve runs side by side, on a machine that also ran four R and C runs of the next section. The switched-capacitor network has no layout, so its 130 kit devices a bench are simulated from the netlist of designs/integrator1.sizes.toml, and mismatch was not simulated. The earlier figures, from the run at commit 2d95728 with reltol 2e-3 and the opamp1 of its time, are given after the slash.
 
 .. list-table::
    :header-rows: 1
@@ -270,33 +270,33 @@ Figures
      - ff, 0 C, bcs
    * - offset_cancellation
      - 1.0%
-     - 0.432%
-     - 0.404%
-     - 0.495%
+     - 0.448% / 0.432%
+     - 0.403% / 0.404%
+     - 0.485% / 0.495%
    * - input_step
      - 1.0%
-     - 0.050%
-     - 0.081%
-     - 0.068%
+     - 0.048% / 0.050%
+     - 0.068% / 0.081%
+     - 0.077% / 0.068%
    * - dac_step
      - 1.0%
-     - 0.040%
-     - 0.066%
-     - 0.036%
+     - 0.043% / 0.040%
+     - 0.074% / 0.066%
+     - 0.060% / 0.036%
    * - rotation
      - 0.2%
-     - 0.032%
-     - 0.039%
-     - 0.034%
+     - 0.045% / 0.032%
+     - 0.040% / 0.039%
+     - 0.053% / 0.034%
 
-The step, DAC and rotation figures are a quarter to a third of those of the earlier six-copy bench (0.228%, 0.196% and 0.109% at tt), because their runs now end after 24 periods, where the differential output is about 1.5 V instead of 2 V. The largest deviations still come in the period after an INV change, where opamp1 has to move each output across the whole differential output: at tt the step pair reads -0.050% in period 21, after the change at period 20, and -0.003% to -0.04% elsewhere, the DAC pair -0.040% in period 17 and the rotation pair -0.032% in the window around period 13. The offset's part of the differential voltage across C_I reaches 18.70 to 18.79 mV at periods 4, 12, 20 and 28 and falls back to 0.081 mV at periods 8 and 32 and to 0.007 and 0.006 mV at periods 16 and 24, so the offset figure at tt is 0.081 / 18.79, as before. Cp / (6 C) alone would give 0.25%, and what makes up the rest was not traced.
+The step, DAC and rotation figures are a quarter to a third of those of the earlier six-copy bench (0.228%, 0.196% and 0.109% at tt), because their runs now end after 24 periods, where the differential output is about 1.5 V instead of 2 V. In the run at commit 2d95728 the largest deviations came in the period after an INV change, where opamp1 has to move each output across the whole differential output: at tt the step pair read -0.050% in period 21, after the change at period 20, and -0.003% to -0.04% elsewhere, the DAC pair -0.040% in period 17 and the rotation pair -0.032% in the window around period 13. The offset's part of the differential voltage across C_I reaches 18.70 to 18.79 mV at periods 4, 12, 20 and 28 and falls back to 0.081 mV at periods 8 and 32 and to 0.007 and 0.006 mV at periods 16 and 24, so the offset figure at tt is 0.081 / 18.79, as before. Cp / (6 C) alone would give 0.25%, and what makes up the rest was not traced.
 
-No run of the sign-off, faults included, reported that XSPICE's time fell behind d_cosim's, and every run of the spec stage passed the post's timing check.
+No run of either sign-off, faults included, reported that XSPICE's time fell behind d_cosim's, and every run of the spec stage passed the post's timing check.
 
 Faults
 ------
 
-The sign-off reruns the pair of the row that each [[fault]] names at the three corners. In the run named above every fault was caught by that row (fault stage 228 s):
+The sign-off reruns the pair of the row that each [[fault]] names at the three corners. In the run at commit 7d3a98e every fault was caught by that row (fault stage 446 s on the loaded machine), with the readings of the run at commit 2d95728 within 0.2 points:
 
 .. list-table::
    :header-rows: 1
@@ -306,13 +306,13 @@ The sign-off reruns the pair of the row that each [[fault]] names at the three c
      - Reading at tt, ss and ff
    * - tests/faults/invswap_no_exchange.patch
      - input_step
-     - 200.01% to 200.02%: the 12 periods with INV high step by -61.5 mV against +61.5 mV expected
+     - 200.01%: the 12 periods with INV high step by -61.5 mV against +61.5 mV expected
    * - tests/faults/invswap_no_dac_exchange.patch
      - dac_step
-     - 99.50% to 99.69%
+     - 99.64% to 99.70%
    * - tests/faults/rotate3_stuck.patch
      - rotation
-     - 0.801% to 0.804%
+     - 0.802% to 0.804%
    * - tests/faults/integrator1_inv_on_b_fall.patch
      - input_step
      - no figure: the post refused each run, whose B lost one or two of its 24 rising edges after INV first moved inside Bd

@@ -3,7 +3,7 @@ opamp1 sizing
 
 opamp1 is the first-integrator opamp of the incremental converter: a fully differential two-stage amplifier from 3.3 V with thick-oxide devices only, rppd resistors and cap_cmim capacitors. Its sizes in designs/opamp1.sizes.toml come from the design step (``opsizer design``), promoted with ``make promote-design``. The refine step found a design that meets every target on the schematic at 45 uA, but its outputs latch at ground after a slow supply ramp, so the design-step sizes stay (section Refine step). It is signed off after R and C extraction at nine points (tt, ss and ff at 0, 27 and 85 C, with the wcs and bcs passives at ss and ff).
 
-The table gives the worst figure of every row after extraction, from ``signoff run signoff/opamp1.toml`` at commit 642215d on 3 cores (SIGNOFF PASS, the three faults caught).
+The table gives the worst figure of every row after extraction, from ``signoff run signoff/opamp1.toml`` in the work tree of commit 7d3a98e on 8 cores (SIGNOFF PASS, the three faults caught). The own rows (power-up and output common mode) are in signoff/opamp1.toml, and the last two of them are described in section Output common mode.
 
 .. list-table::
    :header-rows: 1
@@ -14,59 +14,68 @@ The table gives the worst figure of every row after extraction, from ``signoff r
      - Where
    * - dc_gain
      - 90 dB or more
-     - 99.8 dB
+     - 100.8 dB
      - ff, 85 C
    * - unity_gain_bandwidth
      - 3 MHz or more
-     - 3.69 MHz
+     - 3.65 MHz
      - ss, 85 C
    * - phase_margin
      - 60 deg or more
-     - 65.6 deg
+     - 65.8 deg
      - ff, 27 C
    * - gain_margin
      - 6 dB or more
-     - 9.0 dB
+     - 9.07 dB
      - ff, 85 C
    * - input_noise
      - 25 nV/rtHz or less
-     - 19.7 nV/rtHz
+     - 19.8 nV/rtHz
      - ss, 85 C
    * - cmfb_phase_margin
      - 45 deg or more
-     - 67.5 deg
+     - 65.8 deg
      - ff, 85 C
    * - cmfb_gain_margin
      - 6 dB or more
-     - 13.5 dB
+     - 14.0 dB
      - ff, 85 C
    * - supply_current
      - 100 uA or less
-     - 74.2 uA
+     - 73.6 uA
      - ff, 85 C
+   * - output_common_mode (own)
+     - within 20 mV of vcm
+     - +7.9 mV
+     - ss, 0 C
+   * - output_common_mode_mismatch (own)
+     - within 50 mV of vcm
+     - +29.5 mV
+     - tt, 27 C, sample 16 of 30
    * - offset_sigma (stretch)
      - 1 mV or less
-     - 0.723 mV
+     - 0.940 mV
      - tt, 27 C, sigma of 30 samples
    * - area (stretch)
      - 30000 um2 or less
-     - 26995 um2
+     - 26873 um2
      - bounding box
    * - output_swing (stretch)
      - 4 V or more
-     - 5.44 V
+     - 5.55 V
      - ff, 85 C
 
 Circuit
 -------
 
-* The first stage is a telescopic cascode. The nMOS input pair (XIP, XIN, W/L = 85.44/2 um in 12 fingers of 7.12 um) sits on a 28 uA tail (XT). Each cascode source (xp, xn) has a long-channel nMOS sink of 10 uA (XSP, XSN), so the nMOS cascodes (XCP, XCN, 79.04/0.6 um) carry 24 uA against 14 uA in the input devices. The load on each side is a pMOS cascode (XPCP, XPCN) on two parallel pMOS sources: a fixed one of 8 uA (XLP, XLN, gate vbp) and one of 16 uA set by the common-mode loop (XFP, XFN, gate cmfb_in).
+* The first stage is a telescopic cascode. The nMOS input pair (XIP, XIN, W/L = 85.44/2 um in 12 fingers of 7.12 um) sits on a 28 uA tail (XT). Each cascode source (xp, xn) has a long-channel nMOS sink of 10 uA (XSP, XSN), so the nMOS cascodes (XCP, XCN, 78.08/0.6 um) carry 24 uA against 14 uA in the input devices. The load on each side is a pMOS cascode (XPCP, XPCN) on two parallel pMOS sources: a fixed one of 8 uA (XLP, XLN, gate vbp) and one of 16 uA set by the common-mode loop (XFP, XFN, gate cmfb_in).
 * The second stage is a pMOS common-source device (XOP, XON, 2/1 um) with an nMOS sink of 6 uA (XKP, XKN).
-* The Ahuja capacitors (two cap_cmim of 52.9 um x 52.9 um per side, 8.4 pF) run from each output to the cascode source on the same side.
+* The Ahuja capacitors (two cap_cmim of 52.84 um x 52.84 um per side, 8.4 pF) run from each output to the cascode source on the same side.
 * Sixteen straight rppd segments per side (0.5 um x 50 um each, 413 kOhm per side at the typical corner) take the output common mode to node cm.
 * The error amplifier compares cm with vcm. Its pair (XE1, XE2, 4/8 um) has one 2 uA tail per side (XE0, XE5), and the two sources are joined by a string of twelve rppd segments (0.5 um x 25 um, about 160 kOhm). No current flows in the string at balance, so the pair keeps the headroom of a wide device while the string sets its transconductance. The output is the diode XE4, which leaves the cell on cmfb_out and is mirrored eight times into the CMFB half of the loads through cmfb_in.
-* The negative conductance is the cross-coupled pair XNP, XNN with 0.5 uA tails (XGP, XGN). Their sources are joined through two triode devices XRP, XRN (0.5 um x 79 um, gate on vdd), which set its size.
+* The negative conductance is the cross-coupled pair XNP, XNN with 0.5 uA tails (XGP, XGN). Their sources are joined through two triode devices XRP, XRN (0.5 um x 66 um, gate on vdd), which set its size.
 * All bias comes from ibias (2 uA into the diode XB0). XB1/XB2 make vbp, XB3/XB4 make the pMOS cascode gate vcp, and XB5 feeds the two stacked diodes XB6/XB7 that make the nMOS cascode gate vcn. XB8 (40/1 um) holds vcn within one pMOS Vsg of vcp while the supply ramps, and is off at 3.3 V.
+* Every current mirror is a count of equal fingers. The nMOS unit (XB0, XB1, XB3, XT, XSP, XSN, XKP, XKN, XE0, XE5) is two fingers of 1/4 um, and the pMOS unit (XB2, XB5, XLP, XLN, XFP, XFN, XE3, XE4) two fingers of 2/4 um. The sizes file gives the finger count of every device, and the netlist and the layout both draw exactly those fingers (section Output common mode).
 
 .. list-table:: branch currents
    :header-rows: 1
@@ -86,7 +95,7 @@ Circuit
    * - total
      - 73
 
-The supply current after extraction is 73.7 to 74.2 uA over the nine points, against the 100 uA limit.
+The supply current after extraction is 73.2 to 73.6 uA over the nine points, against the 100 uA limit (``signoff run signoff/opamp1.toml`` at commit 7d3a98e).
 
 Layout
 ------
@@ -101,17 +110,19 @@ opsizer/layout/opamp1.py places opamp1 as face-to-face row pairs about one verti
    * - input pair
      - XIP and XIN in AABB units with the tail shared at both ends of every unit, inside a ptap guard ring; the dummies share diffusion with the end fingers
    * - sinks
-     - XSP and XSN, with the tail XT in the middle
+     - XSP and XSN, with 16 of the 28 tail fingers of XT in the middle
    * - output sinks and bias
-     - XKP and XKN, the error tails XE0 and XE5, with XB1, XB0 and XB3 in the middle
+     - XKP and XKN, the error tails XE0 and XE5, with XB1, XB0, XB3 and the other 12 tail fingers in the middle
    * - negative conductance
      - XGP and XGN with XNP and XNN, then the triode devices XRP and XRN in two single rows
    * - nMOS cascodes
      - XCP and XCN with the error pair XE1 and XE2, the vcn diodes XB6 and XB7 in the middle and the degeneration string on both ends
    * - pMOS cascodes
-     - XPCP and XPCN, the second stage XOP and XON and the error loads XE3 and XE4, with XB4 and XB8 in the middle
+     - the fixed loads XLP and XLN at the outer ends, XPCP and XPCN, the second stage XOP and XON and the error loads XE3 and XE4, with XB4 and XB8 in the middle
    * - pMOS loads
-     - XFP and XFN with XLP and XLN, with XB2 and XB5 in the middle
+     - XFP and XFN, with XB2 and XB5 in the middle
+
+The tail's fingers are shared between the middles of the sink rows and of the output-sink rows so that the widest of the four rows is as narrow as it can be (``tail_split`` in the floorplan), and the fixed pMOS loads moved into the pMOS cascode rows for the same reason. Both changes came with the 1 um and 2 um mirror fingers, which lengthened those rows.
 
 The sense resistors lie above the pMOS block in one serpentine per side. The Ahuja capacitors lie over the rows, the p column left of the axis, so xp and xp's capacitor meet near the cascode rows. The input trunks have a vss shield on each side, and no signal trunk crosses the input pair. The high-impedance nodes o1p and o1n, the outputs, xp, xn, pp and pn keep an empty trunk column on each side.
 
@@ -202,7 +213,7 @@ The new layout first cost 9 deg of phase margin after extraction (61.0 deg at ff
 After extraction
 ----------------
 
-The layout is clean in the kit's DRC and matches the schematic in LVS. Its bounding box is 26995 um^2. signoff extracts wiring resistance and capacitance and runs every bench on that netlist. The table gives the design step's prediction beside the extracted figure at each point, from the same run.
+The layout is clean in the kit's DRC and matches the schematic in LVS. Its bounding box is 110.08 um x 244.12 um, 26873 um^2. signoff extracts wiring resistance and capacitance and runs every bench on that netlist. The table gives the design step's prediction beside the extracted figure at each point, from ``signoff run signoff/opamp1.toml`` in the work tree of commit 7d3a98e on 8 cores (SIGNOFF PASS, spec stage 171 s).
 
 .. list-table:: predicted / after extraction
    :header-rows: 1
@@ -217,86 +228,86 @@ The layout is clean in the kit's DRC and matches the schematic in LVS. Its bound
      - CM GM (dB)
      - IDD (uA)
    * - tt, 0 C
-     - 106.4 / 103.7
-     - 4.80 / 4.89
-     - 68.1 / 67.4
-     - 10.3 / 9.4
-     - 15.9 / 15.7
-     - 70.4 / 72.2
-     - 11.4 / 15.3
-     - 73.0 / 73.8
+     - 105.9 / 105.1
+     - 4.80 / 4.85
+     - 68.9 / 67.6
+     - 10.4 / 9.4
+     - 15.9 / 15.9
+     - 70.8 / 70.5
+     - 11.7 / 15.6
+     - 73.0 / 73.4
    * - tt, 27 C
-     - 105.1 / 102.9
-     - 4.56 / 4.66
-     - 68.2 / 67.3
-     - 10.3 / 9.3
-     - 17.0 / 16.8
-     - 70.2 / 71.7
-     - 11.3 / 15.0
-     - 73.0 / 73.9
+     - 104.7 / 104.1
+     - 4.56 / 4.61
+     - 69.0 / 67.6
+     - 10.4 / 9.4
+     - 17.0 / 17.0
+     - 70.5 / 70.1
+     - 11.5 / 15.4
+     - 73.0 / 73.4
    * - tt, 85 C
-     - 102.9 / 101.4
-     - 4.06 / 4.16
-     - 68.5 / 67.4
-     - 10.2 / 9.3
-     - 19.6 / 19.3
-     - 69.7 / 71.0
-     - 10.9 / 14.6
-     - 73.0 / 74.0
+     - 102.6 / 102.3
+     - 4.06 / 4.11
+     - 69.1 / 67.7
+     - 10.3 / 9.3
+     - 19.6 / 19.5
+     - 70.0 / 69.4
+     - 11.0 / 15.1
+     - 73.0 / 73.5
    * - ss, 0 C
-     - 107.3 / 104.8
-     - 4.28 / 4.34
-     - 69.3 / 68.7
-     - 10.5 / 9.7
-     - 16.2 / 16.1
-     - 73.2 / 74.6
-     - 12.4 / 16.3
-     - 73.0 / 73.7
+     - 106.7 / 106.2
+     - 4.29 / 4.31
+     - 70.1 / 68.9
+     - 10.6 / 9.7
+     - 16.2 / 16.2
+     - 73.5 / 73.2
+     - 12.7 / 16.7
+     - 73.0 / 73.2
    * - ss, 27 C
-     - 106.0 / 104.0
-     - 4.07 / 4.13
-     - 69.3 / 68.7
-     - 10.4 / 9.6
-     - 17.4 / 17.2
-     - 72.9 / 74.3
-     - 12.2 / 16.0
-     - 73.0 / 73.7
+     - 105.6 / 105.2
+     - 4.07 / 4.09
+     - 70.1 / 68.9
+     - 10.5 / 9.6
+     - 17.4 / 17.3
+     - 73.3 / 72.9
+     - 12.5 / 16.5
+     - 73.0 / 73.3
    * - ss, 85 C
-     - 103.8 / 102.6
-     - 3.62 / 3.69
-     - 69.7 / 68.7
-     - 10.4 / 9.6
-     - 20.0 / 19.7
-     - 72.6 / 73.6
-     - 11.9 / 15.6
-     - 73.0 / 73.9
+     - 103.5 / 103.4
+     - 3.62 / 3.65
+     - 70.3 / 68.9
+     - 10.5 / 9.6
+     - 20.0 / 19.8
+     - 72.8 / 72.2
+     - 12.0 / 16.1
+     - 73.0 / 73.4
    * - ff, 0 C
-     - 105.4 / 102.2
-     - 5.45 / 5.55
-     - 66.4 / 65.7
-     - 10.1 / 9.1
-     - 15.6 / 15.4
-     - 66.9 / 69.0
-     - 10.3 / 14.1
-     - 73.0 / 74.0
+     - 104.9 / 103.6
+     - 5.45 / 5.50
+     - 67.3 / 65.9
+     - 10.2 / 9.2
+     - 15.6 / 15.5
+     - 67.4 / 67.1
+     - 10.6 / 14.5
+     - 73.0 / 73.5
    * - ff, 27 C
-     - 104.2 / 101.4
-     - 5.17 / 5.29
-     - 66.5 / 65.6
-     - 10.1 / 9.1
-     - 16.7 / 16.5
-     - 66.6 / 68.5
-     - 10.2 / 13.9
-     - 73.0 / 74.1
+     - 103.7 / 102.7
+     - 5.17 / 5.23
+     - 67.4 / 65.8
+     - 10.2 / 9.1
+     - 16.7 / 16.6
+     - 67.0 / 66.7
+     - 10.4 / 14.3
+     - 73.0 / 73.6
    * - ff, 85 C
-     - 101.9 / 99.8
-     - 4.62 / 4.73
-     - 66.8 / 65.7
-     - 10.0 / 9.0
-     - 19.2 / 18.9
-     - 66.0 / 67.5
-     - 9.9 / 13.5
-     - 73.0 / 74.2
+     - 101.6 / 100.8
+     - 4.61 / 4.67
+     - 67.5 / 65.9
+     - 10.1 / 9.1
+     - 19.2 / 19.1
+     - 66.4 / 65.8
+     - 10.0 / 14.0
+     - 73.0 / 73.6
    * - limit
      - 90 or more
      - 3 or more
@@ -321,12 +332,75 @@ Together these closed a second, positive common-mode loop of about 48 dB around 
 
 The layout now draws each supply as branches that meet only at the pin. The output stage (XOP, XON, XKP, XKN, XGP, XGN) and the error amplifier (XE0, XE5, XE3, XE4) have branches of their own, and the bias diodes sit on the core branch with the devices they feed. Each branch has a 2 um Metal4 trunk and rails of two track widths with via arrays, and the trunks end on a Metal5 bar that carries the pin label. Gates tied to vdd and the clamp XB8, which carry no current at the operating point, are drawn as signal wires. In the sign-off run at commit 813d869 the common-mode loop gain at 10 mHz is 121.6 dB at -1.6 deg at tt, 27 C (121.0 to 121.9 dB at the other corners' extremes), and the cmloop bench reads its margins from 10 mHz up at every point (table above). The same change took the differential output of the extracted netlist in unity feedback from 28.5 uV to 0.01 uV at tt, 27 C, without mismatch.
 
+Output common mode
+------------------
+
+The common-mode loop sets cmfb_in to the gate voltage at which XFP and XFN carry what the first stage needs. The error amplifier is balanced only when its diode XE4, at half the error tail, makes that same voltage, as the reference diode XE3 does. So any error in the ratios of XT, XSP, XSN and XLP, XLN to their diodes, or of XFP, XFN to XE4, moves the voltage that the loads need away from eref, and the error pair must be unbalanced to follow it. The pair is degenerated for the loop's margins, so a few millivolts between eref and cmfb_out become tens of millivolts of output common mode.
+
+In the layout of commit 2ae9d88 (the sizes of the review run at commit f8115e7) the floorplan split 20 devices into twice as many fingers as the netlist gave, so that each half of a pair had a finger in every quadrant. The nMOS mirrors then mixed 1 um fingers (XB0, XSP, XSN, XKP, XKN, XE0, XE5) with the 2 um fingers of XT, and the pMOS mirrors mixed the 2 um fingers of XB2, XB5, XE3 and XE4 with the 4 um fingers of XLP, XLN, XFP and XFN. Narrow fingers carry a few percent more or less current per um (section Design step), which the schematic did not see. One ngspice deck with five netlists side by side in unity feedback, wired as benches/offset.sp and run by hand on that commit, read the output common mode less vcm:
+
+.. list-table:: output common mode less vcm (mV), sizes of commit 2ae9d88
+   :header-rows: 1
+
+   * - Netlist
+     - tt, 27 C
+     - ss, 0 C
+   * - extracted with R and C by signoff
+     - +40.7
+     - +42.9
+   * - schematic as rendered
+     - +5.2
+     - +6.8
+   * - schematic with the fingers that the layout drew
+     - +40.7
+     - +42.8
+   * - schematic with every mirror in equal fingers (1 um nMOS, 2 um pMOS)
+     - +5.6
+     - +7.5
+   * - the same, but XT in 2 um fingers
+     - +16.6
+     - +16.8
+
+The schematic with the layout's fingers reproduces the extracted figure within 0.1 mV, so wiring plays no part, and the cause is the finger widths. At tt, 27 C the extracted netlist read eref 22.6 mV above cmfb_out, against 3.0 mV on the schematic. XT alone, in 2 um fingers against the 1 um of XB0, was worth about 11 mV.
+
+The sizes file now gives every device's finger count (``ng``). The nMOS unit is two 1 um fingers and the pMOS unit two 2 um fingers, so every mirror ratio is a count of equal fingers, and the layout draws exactly the netlist's fingers: it refuses a pair device whose count is odd instead of splitting it. ``make fingers`` (opsizer.fingers, also run by tests/test_fingers.py) extracts the GDS with Magic without merging, matches every finger to its schematic device on the device-net graph and fails on any device whose finger count, width or length differs. On the layout of commit 2ae9d88 it named exactly the 20 split devices, and on the current one every one of the 86 devices matches. The design step reads the gm/ID tables at each device's finger width.
+
+In ``signoff run signoff/opamp1.toml`` at commit 7d3a98e (the run of section After extraction) the output common mode after R and C extraction is:
+
+.. list-table:: output common mode less vcm after extraction (mV)
+   :header-rows: 1
+
+   * - Corner
+     - 0 C
+     - 27 C
+     - 85 C
+   * - tt
+     - +5.70
+     - +5.71
+     - +5.48
+   * - ss
+     - +7.90
+     - +7.79
+     - +7.65
+   * - ff
+     - +3.68
+     - +3.61
+     - +3.50
+
+Over the 30 fixed-seed mismatch samples at tt, 27 C of the same run it has a mean of +6.96 mV, a sigma of 10.99 mV and a range of -13.81 to +29.50 mV. The two own rows hold it within 20 mV of vcm at the nine points (output_common_mode) and within 50 mV in every sample (output_common_mode_mismatch). Both read the offset bench, which prints cm_error_mv beside vos_mv.
+
+The same run read an offset sigma of 0.940 mV over its 30 samples, against 0.723 mV at commit 642215d. A changed netlist draws other random numbers from the same seeds, so the two sets of samples are not the same. With 100 seeds on the schematic at tt, 27 C (own runs of the offset deck with the mismatch libraries), the netlist of commit 2ae9d88 read an offset sigma of 0.849 mV and a common-mode sigma of 10.75 mV, and the netlist with the new fingers (before the design step was run again) 0.906 mV and 12.56 mV. The stretch row still holds. The supply's path to the output common mode (-45 dB in the review run) was not measured again.
+
 Operating points
 ----------------
 
-The design step runs one ngspice operating point per point on the rendered netlist (unity feedback, outputs at vcm) and writes vds - vdss of every device meant to be in saturation (all but XRP and XRN) into the sizes file. It refuses a design with a value under the target saturation_margin_mv of designs/opamp1.toml, 100 mV. The smallest value is 141.9 mV (XLP at ff, 0 C). The error-amplifier tails keep 286 mV at ss, 85 C, where the first error pair (1/8 um on one shared tail) left 18 mV.
+The design step runs one ngspice operating point per point on the rendered netlist (unity feedback, outputs at vcm) and writes vds - vdss of every device meant to be in saturation (all but XRP and XRN) into the sizes file. It refuses a design with a value under the target saturation_margin_mv of designs/opamp1.toml, 100 mV. The smallest value is 124.0 mV (XLP and XLN at ff, 0 C), which was 141.9 mV before the loads were drawn in 2 um fingers. The error-amplifier tails keep 281 mV at ss, 85 C, where the first error pair (1/8 um on one shared tail) left 18 mV.
 
-A wider pair alone would have raised the loop constant K of the common-mode loop: at 2/8 um the predicted CM gain margin was 5.95 dB and at 4/8 um 3.57 dB. With the degeneration string K is 20.2 to 25.3 uS over the nine points (0.13 x gmc is 69 to 86 uS), and the predicted CM margins are 66.0 to 73.2 deg and 9.9 to 12.4 dB.
+A wider pair alone would have raised the loop constant K of the common-mode loop: at 2/8 um the predicted CM gain margin was 5.95 dB and at 4/8 um 3.57 dB. With the degeneration string K is 19.9 to 24.9 uS over the nine points (0.13 x gmc is 69 to 86 uS), and the predicted CM margins are 66.4 to 73.5 deg and 10.0 to 12.7 dB.
+
+The review run at commit f8115e7 also read 78.3 uA at ss, 0 C from an operating-point deck with unity feedback through controlled sources and starting guesses only on the outputs and cmfb, against 73.2 uA in other decks. That figure is no state of the circuit. With so few guesses, Newton, gmin stepping and source stepping all fail, and ngspice falls back to its transient operating point, a 10 us transient whose last time point it reports. The node voltages there lie within 1.8 mV of the DC solution, but the branch currents still carry the displacement current of the last trapezoidal step through the n-well and gate capacitances of the devices on vdd (2.8 uA into the well of XB8 and 1.1 uA into that of each pMOS cascode at one such point). So no channel current shows the extra supply current, and it moves the internal bulk nodes of XRP and XRN by millivolts through the model's 4 kOhm bulk resistances. The reported current changes with the fallback's step and length (56 to 79 uA), and with gear integration it is the DC value. Newton started from each such point converges to the one DC solution, and ramps of vdd with vcm and ibias over 1 us, 100 us and 1 ms all end there. These were own decks run by hand at ss, 0 C on the schematic with the new fingers, before the design step ran again (73.2137 uA by Newton). On the netlist of commit 7d3a98e the deck with few guesses read 77.04 uA through the fallback, the same deck with benches/opamp1.nodeset read 73.2135 uA by Newton with outp 7.9 mV above vcm, and a 1 ms ramp ended at 71.2136 uA without the 2 uA reference, the same state.
+
+A DC sweep of vdd does find two states, but only between 1.21 and 1.25 V of supply. At 1.24 V one draws 29.5 uA with outp at 0.24 V, the other 41.7 uA with outp at 0.85 V, and above 1.26 V they agree within 20 nA. Every ramp passes through that window and still ends in the single state at 3.3 V, which the power-up rows check at every point. No bench of the sign-off takes the transient fallback, and no log of the run at commit 7d3a98e holds one.
 
 Power-up
 --------
@@ -526,27 +600,29 @@ Design step
      - 85.44 um (7.12 um fingers), L = 2 um
    * - Ahuja capacitor (square cap_cmim units of 5 pF or less)
      - unity-gain frequency of 3.5 MHz or more at the slowest point
-     - 2 x 52.9 um x 52.9 um per side, 8.4 pF
+     - 2 x 52.84 um x 52.84 um per side, 8.4 pF
    * - cascode width (8 fingers)
      - gm of the cascode at least 2.2 x gm1 at every point, without its body transconductance
-     - 79.04 um, L = 0.6 um
+     - 78.08 um, L = 0.6 um
    * - triode length
      - Gneg at most half of GR at tt, 27 C
-     - 79 um
+     - 66 um
    * - second-stage width
      - the smallest of a list that keeps 65 deg and 8 dB of margin at every point
-     - 2 um, L = 1 um (gm2 of 27 uS at tt, 27 C)
+     - 2 um in 1 um fingers, L = 1 um (gm2 of 28 uS at tt, 27 C)
 
-Each device is looked up in the gm/ID tables at its branch current, with VDS and VSB from assumed node voltages (cascode source 1.38 V, pMOS load drain 2.85 V) and from the gate voltages found on the way. The capacitances are PSP's intrinsic values plus the gate overlaps and the drain junction. The sense and degeneration resistances and the cmim capacitance per um^2 come from a small ngspice run at each point. The predictions then come from four pieces:
+Each device is looked up in the gm/ID tables at its branch current and its finger width, with VDS and VSB from assumed node voltages (cascode source 1.38 V, pMOS load drain 2.85 V) and from the gate voltages found on the way. The capacitances are PSP's intrinsic values plus the gate overlaps and the drain junction. The sense and degeneration resistances and the cmim capacitance per um^2 come from a small ngspice run at each point. The predictions then come from four pieces:
 
 * a three-node model of the differential half circuit (cascode source, first-stage output, output) with gm1, gm + gmb of the cascode, gm2, Cc, the Miller capacitance of the second stage and every conductance and capacitance on the three nodes; its response is the loop gain in unity feedback, read by opsizer.loopgain for the margins over every crossing;
 * a six-node common-mode network with the shared cascode gates, driven by the CMFB current into the pMOS load node, with the degenerated error pair, its diode pole, the mirror into the CMFB loads and the RC of the sense string;
 * input noise as the sum of 4kT gamma gm and gm^2 times the flicker density of the pair, the sinks and both pMOS loads, referred through gm1;
 * the supply current as the sum of the branch currents.
 
+The main sweep of the tables is of one 10 um finger at every length, VSB, VDS and VGS. Narrow fingers carry a few percent more or less current per um than that (at tt, 27 C, L = 4 um, VDS = 1 V and VGS = 0.9 V for the nMOS and 1.0 V for the pMOS, the nMOS carries 6% less per um at 1 um and 0.2% more at 0.5 um, the pMOS 8% more at 1 um and 3.6% more at 2 um, against 10 um), so ``opsizer gmid`` also sweeps fingers of 0.5, 1, 2 and 4 um at VSB = 0 on every second VGS and VDS point, which adds about a tenth to the sweep points. A lookup adds the difference between the finger width and 10 um at the same length, VDS and VGS to the main sweep, in logarithms for currents, conductances and positive capacitances, and interpolates between finger widths in log(W). Fingers of 10 um or more read the main sweep. tests/test_gmid.py compares the lookup with a direct ngspice operating point of a single finger at 1, 1.5 and 2 um: the current agrees within 0.6%, where the 10 um lookup was off by more than twice as much.
+
 The common-mode model needs the cascode gates. Both sides share vcn and vcp, which come from one diode stack each, so in common mode both cascodes pull them through Cgs and Cgd. A model with ideal cascode gates predicted 24.7 dB of CM gain margin where ngspice read 11.5 dB, and ngspice read 24.5 dB with 100 pF added from vcp to vdd and from vcn to ground.
 
-The agreement test (tests/test_agreement.py) renders build/opamp1/design.toml and runs the ac, loop, cmloop, noise and supply benches on the schematic at tt, 27 C. At commit 813d869 it read:
+The agreement test (tests/test_agreement.py) renders build/opamp1/design.toml and runs the ac, loop, cmloop, noise and supply benches on the schematic at tt, 27 C. At commit 7d3a98e (the same functions run once by hand on that design) it read:
 
 .. list-table::
    :header-rows: 1
@@ -556,19 +632,19 @@ The agreement test (tests/test_agreement.py) renders build/opamp1/design.toml an
      - ngspice, schematic
      - Tolerance
    * - dc_gain_db
-     - 105.1
-     - 103.9
+     - 104.7
+     - 104.1
      - 6 dB
    * - ugb_mhz
      - 4.56
-     - 4.55
+     - 4.56
      - 2 times
    * - pm_deg
-     - 68.2
+     - 69.0
      - 70.9
      - 10 deg
    * - gm_db
-     - 10.3
+     - 10.4
      - 10.7
      - 3 dB
    * - vn_100k
@@ -577,16 +653,18 @@ The agreement test (tests/test_agreement.py) renders build/opamp1/design.toml an
      - 1.6 times in power
    * - idd_ua
      - 73.0
-     - 73.5
+     - 73.4
      - 1.1 times
    * - cmfb_pm_deg
-     - 70.2
+     - 70.5
      - 72.2
      - 10 deg
    * - cmfb_gm_db
-     - 11.3
-     - 13.0
+     - 11.5
+     - 13.3
      - 3 dB
+
+At commit 813d869, with the tables of 10 um fingers only, the DC gain was predicted 1.2 dB high (105.1 against 103.9 dB), the phase margin 2.7 deg low and the CM gain margin 1.7 dB low.
 
 The same test halves gm1 in a copy of the prediction inputs, which must fail at least the noise tolerance.
 

@@ -27,6 +27,7 @@ opsizer runs from the repository's root as `python3 -m opsizer STEP ...` (for ex
 | `make promote-refined` | hand target: makes refine's result the committed sizes |
 | `make refine-study` | refine against the blind optimiser over three seeds at one budget, with the comparison table |
 | `make matching` | the placement and symmetry checks (also part of `make test`) |
+| `make fingers` | every device's finger count, width and length in the netlist against Magic's extraction of the GDS (also run by the unit tests) |
 | `make network` | the switched-capacitor network of integrator1 from designs/integrator1.sizes.toml (build/cells/integrator1.spice) |
 | `make control` | the integrator's control (rtl/integrator1_control.v) as a d_cosim library with `ngspice vlnggen` (build/integrator1/integrator1_control.so), refused unless its port order is the benches' |
 | `make rtl` | the Icarus testbenches of the control logic and the filter (also part of `make test`) |
@@ -39,7 +40,7 @@ The first integrator, integrator1, has its own configuration, signoff/integrator
 
 ## Tools
 
-The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `klayout` Python module), Magic and netgen (used by signoff), Icarus Verilog 13, Yosys and Verilator (for the control logic and its d_cosim library), patch, Python 3.11 with numpy, scipy, jinja2 and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The machine's default kit is sky130A, so the Makefile exports PDK=ihp-sg13g2 and every own ngspice run sets it too. `.ci/run` installs what is missing and runs `make test` on a clean clone.
+The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `klayout` Python module), Magic (used by signoff and by the finger check) and netgen (used by signoff), Icarus Verilog 13, Yosys and Verilator (for the control logic and its d_cosim library), patch, Python 3.11 with numpy, scipy, jinja2 and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The machine's default kit is sky130A, so the Makefile exports PDK=ihp-sg13g2 and every own ngspice run sets it too. `.ci/run` installs what is missing and runs `make test` on a clean clone.
 
 ## Layout of the repository
 
@@ -48,7 +49,7 @@ The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `
 | designs/opamp1.toml | the design targets (the locked limits with margins) and the choices the design step keeps fixed |
 | designs/opamp1.sizes.toml | every device size, branch current, Cc and resistor of opamp1 with the predicted figures, read by both the netlist and the layout |
 | designs/integrator1.sizes.toml | the capacitor units, switch sizes and plate parasitics of integrator1's switched-capacitor network |
-| opsizer/ | the sizing tool (design and refine steps, netlist template, guard-ring and matching checks, loop-gain arithmetic) |
+| opsizer/ | the sizing tool (design and refine steps, netlist template, guard-ring, matching and finger checks, loop-gain arithmetic) |
 | opsizer/layout/ | the layout generator: the engine (canvas, rows, passives, routing, LEF) and the opamp1 floorplan in opamp1.py |
 | benches/ | ngspice testbenches that signoff runs on the extracted netlist, their shared starting guesses (opamp1.nodeset, integrator1.nodeset), the integrator's shared pair include (integrator1_pair.inc), and input_range.sp, which `make input-range` runs on the schematic |
 | rtl/ | the control logic (fractal, phases, rotate3, invswap) and the triple sum and sinc4 filter, with Icarus testbenches in rtl/tb/ |
