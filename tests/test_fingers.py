@@ -197,3 +197,21 @@ def test_opamp1_fingers_match_the_layout():
     if missing:
         pytest.fail(f"{', '.join(missing)} missing: run make views first")
     assert fingers.main([str(netlist), str(gds)]) == 0
+
+
+# one device of the real design drawn otherwise in the netlist, the GDS unchanged
+@pytest.mark.parametrize("old, new, named", [
+    ("XE3 eref eref vdd vdd sg13_hv_pmos w=4u l=4u ng=2", "XE3 eref eref vdd vdd sg13_hv_pmos w=4u l=4u ng=1", "XE3"),
+    ("XT tail ibias vss vss sg13_hv_nmos w=2u l=4u ng=2 m=14", "XT tail ibias vss vss sg13_hv_nmos w=2u l=4u ng=1 m=14", "XT"),
+    ("XFN pn cmfb_in vdd vdd sg13_hv_pmos w=4u l=4u ng=2 m=8", "XFN pn cmfb_in vdd vdd sg13_hv_pmos w=4u l=4u ng=2 m=7", "XFN"),
+])
+def test_opamp1_with_one_device_changed_fails(tmp_path, old, new, named):
+    netlist, gds = ROOT / "build" / "cells" / "opamp1.spice", ROOT / "build" / "gds" / "opamp1.gds"
+    if not (netlist.is_file() and gds.is_file()):
+        pytest.fail("build/cells/opamp1.spice or build/gds/opamp1.gds missing: run make views first")
+    text = netlist.read_text()
+    assert old in text
+    changed = tmp_path / "opamp1.spice"
+    changed.write_text(text.replace(old, new))
+    _, failures, _ = fingers.check(changed, gds)
+    assert failures == [named]
