@@ -209,7 +209,7 @@ A review run of commit f8115e7 read the output common mode of opamp1 after R and
    * - C2
      - The schematic did not draw the fingers that the layout drew, so no schematic run could predict the extracted one.
      - The sizes file gives every device's finger count, the netlist renders it, and the layout draws exactly those fingers and refuses a pair device with an odd count.
-     - ``make fingers`` and tests/test_fingers.py: Magic's extraction of the GDS matched finger by finger to the netlist. On the layout of commit 2ae9d88 it named exactly the 20 split devices; on the current layout all 86 devices match. Its own tests change one device's finger count and one device's width in a small netlist, in both orders, and each fails.
+     - ``make fingers`` and tests/test_fingers.py: Magic's extraction of the GDS matched finger by finger to the netlist. On the layout of commit 2ae9d88 it named exactly the 20 split devices; on the current layout all 86 devices match. Its own tests change one device's finger count and one device's width in a small netlist, in both orders, and each fails, and on the real design a netlist with the finger count of XE3, XT or XFN changed names that device alone.
    * - C3
      - The design step read gm/ID tables of 10 um fingers only, so its operating points were off for the 1 and 2 um fingers in use.
      - ``opsizer gmid`` also sweeps 0.5, 1, 2 and 4 um fingers, and the design step looks each device up at its finger width.
