@@ -387,7 +387,7 @@ In ``signoff run signoff/opamp1.toml`` at commit 7d3a98e (the run of section Aft
      - +3.61
      - +3.50
 
-Over the 30 fixed-seed mismatch samples at tt, 27 C of the same run it has a mean of +6.96 mV, a sigma of 10.99 mV and a range of -13.81 to +29.50 mV. The two own rows hold it within 20 mV of vcm at the nine points (output_common_mode) and within 50 mV in every sample (output_common_mode_mismatch). Both read the offset bench, which prints cm_error_mv beside vos_mv.
+Over the 30 fixed-seed mismatch samples at tt, 27 C of the same run it has a mean of +6.96 mV, a sigma of 10.99 mV and a range of -13.81 to +29.50 mV. The two own rows hold it within 20 mV of vcm at the nine points (output_common_mode) and within 50 mV in every sample (output_common_mode_mismatch). Both read the offset bench, which prints cm_error_mv beside vos_mv. The remaining +3.5 to +7.9 mV is the schematic's own, which the review read as +5 to +7 mV before the change; what makes it up (the different drain voltages of each mirror and its diode, the error pair's own offset) was not traced.
 
 The same run read an offset sigma of 0.940 mV over its 30 samples, against 0.723 mV at commit 642215d. A changed netlist draws other random numbers from the same seeds, so the two sets of samples are not the same. With 100 seeds on the schematic at tt, 27 C (own runs of the offset deck with the mismatch libraries), the netlist of commit 2ae9d88 read an offset sigma of 0.849 mV and a common-mode sigma of 10.75 mV, and the netlist with the new fingers (before the design step was run again) 0.906 mV and 12.56 mV. The stretch row still holds. The supply's path to the output common mode (-45 dB in the review run) was not measured again.
 
@@ -618,7 +618,7 @@ Each device is looked up in the gm/ID tables at its branch current and its finge
 * input noise as the sum of 4kT gamma gm and gm^2 times the flicker density of the pair, the sinks and both pMOS loads, referred through gm1;
 * the supply current as the sum of the branch currents.
 
-The main sweep of the tables is of one 10 um finger at every length, VSB, VDS and VGS. Narrow fingers carry a few percent more or less current per um than that (at tt, 27 C, L = 4 um, VDS = 1 V and VGS = 0.9 V for the nMOS and 1.0 V for the pMOS, the nMOS carries 6% less per um at 1 um and 0.2% more at 0.5 um, the pMOS 8% more at 1 um and 3.6% more at 2 um, against 10 um), so ``opsizer gmid`` also sweeps fingers of 0.5, 1, 2 and 4 um at VSB = 0 on every second VGS and VDS point, which adds about a tenth to the sweep points. A lookup adds the difference between the finger width and 10 um at the same length, VDS and VGS to the main sweep, in logarithms for currents, conductances and positive capacitances, and interpolates between finger widths in log(W). Fingers of 10 um or more read the main sweep. tests/test_gmid.py compares the lookup with a direct ngspice operating point of a single finger at 1, 1.5 and 2 um: the current agrees within 0.6%, where the 10 um lookup was off by more than twice as much.
+The main sweep of the tables is of one 10 um finger at every length, VSB, VDS and VGS. Narrow fingers carry a few percent more or less current per um than that (at tt, 27 C, L = 4 um, VDS = 1 V and VGS = 0.9 V for the nMOS and 1.0 V for the pMOS, the nMOS carries 6% less per um at 1 um and 0.2% more at 0.5 um, the pMOS 8% more at 1 um and 3.6% more at 2 um, against 10 um), so ``opsizer gmid`` also sweeps fingers of 0.5, 1, 2 and 4 um at VSB = 0 on every second VGS and VDS point, which adds about a tenth to the sweep points. A lookup adds the difference between the finger width and 10 um at the same length, VDS and VGS to the main sweep, in logarithms for currents, conductances and positive capacitances, and interpolates between finger widths in log(W). Fingers of 10 um or more read the main sweep. The noise points stay those of the 10 um finger, and the correction taken at VSB = 0 is applied at every VSB. tests/test_gmid.py compares the lookup with a direct ngspice operating point of a single finger at 1, 1.5 and 2 um: the current agrees within 0.6%, where the 10 um lookup was off by more than twice as much.
 
 The common-mode model needs the cascode gates. Both sides share vcn and vcp, which come from one diode stack each, so in common mode both cascodes pull them through Cgs and Cgd. A model with ideal cascode gates predicted 24.7 dB of CM gain margin where ngspice read 11.5 dB, and ngspice read 24.5 dB with 100 pF added from vcp to vdd and from vcn to ground.
 
