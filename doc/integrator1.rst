@@ -253,7 +253,9 @@ signoff/integrator1.toml lists opamp1 with C only, because its wiring resistors 
      - 0.0376%
      - 0.007 points
 
-No figure moves by a tenth of its limit (0.1 points, 0.02 for rotation), so C only stands. At reltol 2e-3 the offset and step pairs read 0.4411% and 0.1015% with R and C against 0.4325% and 0.0501% with C only, and the other two stopped (section Run time and solver). An R and C run took 1,300 to 1,530 s of processor time against 150 to 200 s with C only, but the R and C runs shared a loaded machine, so that ratio is not a clean figure. The comparison is repeated whenever opamp1 or the network changes.
+No figure moves by a tenth of its limit (0.1 points, 0.02 for rotation), so C only stands.
+
+With the opamp1 of commit 7d3a98e (mirrors in equal fingers) the comparison was run again at tt with the default reltol: R and C from own runs of ``signoff sim signoff/integrator1.toml BENCH --corner tt`` in a work tree of that commit with the include of the next commit and parasitics = "rc", C only from the sign-off run of section Figures. Offset 0.4321% against 0.4484% (0.016 points), step 0.0642% against 0.0482% (0.016), DAC 0.0632% against 0.0428% (0.020) and rotation 0.0426% against 0.0449% (0.002), again all under a tenth of the limits. The four R and C runs took 16 to 19 minutes each, side by side with other runs on the machine. At reltol 2e-3 the offset and step pairs read 0.4411% and 0.1015% with R and C against 0.4325% and 0.0501% with C only, and the other two stopped (section Run time and solver). An R and C run took 1,300 to 1,530 s of processor time against 150 to 200 s with C only, but the R and C runs shared a loaded machine, so that ratio is not a clean figure. The comparison is repeated whenever opamp1 or the network changes.
 
 Figures
 -------
