@@ -79,6 +79,15 @@ build/integrator1/integrator1_control.so: $(CONTROL_SOURCES) benches/integrator1
 	@test -s $@ || { echo "vlnggen built no $@, see $(@D)/vlnggen.log"; exit 1; }
 	$(PYTHON) -m opsizer.cosim $(@D)/integrator1_control_obj_dir benches/integrator1_pair.inc || { rm -f $@; exit 1; }
 
+# The Verilog-A model of opamp1, loaded in ngspice by models/opamp1_model.spice
+OPENVAF ?= openvaf
+.PHONY: model
+model: build/models/opamp1.osdi
+
+build/models/opamp1.osdi: models/opamp1.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@ || { rm -f $@; exit 1; }
+
 # Every configuration runs whole, and the target fails when any of them fails.
 SIGNOFF_CONFIGS := signoff/opamp1.toml signoff/integrator1.toml
 signoff: views network control
