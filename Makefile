@@ -88,6 +88,11 @@ build/models/opamp1.osdi: models/opamp1.va
 	@mkdir -p $(@D)
 	$(OPENVAF) $< -o $@ || { rm -f $@; exit 1; }
 
+# The model's tt_27 section against the extracted opamp1 in the same benches, once signoff has extracted it.
+.PHONY: model-check
+model-check: model
+	$(PYTHON) -m opsizer.modelcheck build/signoff/opamp1/netlists/opamp1.spice models/opamp1.lib --section tt_27
+
 # Every configuration runs whole, and the target fails when any of them fails.
 SIGNOFF_CONFIGS := signoff/opamp1.toml signoff/integrator1.toml
 signoff: views network control
@@ -106,7 +111,7 @@ matching: layout
 fingers: netlist layout
 	$(PYTHON) -m opsizer.fingers build/cells/opamp1.spice build/gds/opamp1.gds
 
-test: unit signoff matching
+test: unit signoff matching model-check
 
 # Hand target: copies the built views over the committed ones.
 promote: views
@@ -141,6 +146,20 @@ input-range: $(RANGE_CELL)
 	  [ $$(echo "$$found" | grep -c =) -eq 4 ] || { echo "no input range at $$1, $$3 C, see $(RANGE_DIR)/$$1_$$3.log"; exit 1; }; \
 	  echo "$$1 $$3 C " $$found; \
 	done
+
+# Hand target: slew, settling, common-mode bandwidth and input capacitance of the netlist that signoff
+# extracted, at the nine points.
+EXTRACTED := build/signoff/opamp1/netlists/opamp1.spice
+.PHONY: characterise
+characterise:
+	@test -f $(EXTRACTED) || { echo "$(EXTRACTED) is missing: run signoff run signoff/opamp1.toml first"; exit 1; }
+	$(PYTHON) -m opsizer.characterise $(EXTRACTED) build/characterise/values.csv
+
+# Hand target: the model's parameters at the nine points, from the last sign-off run and make characterise,
+# both of the committed design.
+.PHONY: model-params
+model-params:
+	$(PYTHON) -m opsizer.model build/signoff/opamp1/spec/values.csv build/characterise/values.csv --commit $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

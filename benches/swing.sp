@@ -67,17 +67,24 @@ let high = 0
 let low = 0
 let found = 1
 
+* ngspice reads a vector that the op plot lacks from const, so -1 there marks an opamp without internal
+* nodes (the Verilog-A model). Such an opamp keeps the first run's guesses in every run, because ngspice
+* rejects a nodeset on a missing node whose value is a parameter.
+let xdut.tail = -1
+
 * gain and seeds at zero
 ac lin 1 1 1
 let const.gain = mag(v(outp) - v(outn))
 setplot previous
 let seed = v(ibias)
 alterparam seed_ibias = $&seed
-foreach net tail xp xn pp pn cm ngm vbp vcp vcn vcn_mid etail etail_cm eref
-  let seed = v(xdut.$net)
-  alterparam seed_$net = $&seed
+if v(xdut.tail) ge 0
+  foreach net tail xp xn pp pn cm ngm vbp vcp vcn vcn_mid etail etail_cm eref
+    let seed = v(xdut.$net)
+    alterparam seed_$net = $&seed
+  end
+  alterparam first_run = 0
 end
-alterparam first_run = 0
 let const.zero = v(outp) - v(outn)
 setplot const
 if gain lt least

@@ -26,11 +26,12 @@ class AgreementError(Exception):
     pass
 
 
-def _deck(bench, netlist, corner="tt", temp=27, res="typ", cap="typ"):
+def _deck(bench, netlist, corner="tt", temp=27, res="typ", cap="typ", cell=None):
+    """A bench with the kit's corner and the opamp: a netlist to include, or cell, a line that brings it."""
     models = gmid._models() / "models"
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().replace("$ROOT", str(ROOT)).split("\n", 1)
     head = [title, f".lib {models}/cornerMOShv.lib mos_{corner}", f".lib {models}/cornerRES.lib res_{res}",
-            f".lib {models}/cornerCAP.lib cap_{cap}", f".temp {temp}", f".include {Path(netlist).resolve()}"]
+            f".lib {models}/cornerCAP.lib cap_{cap}", f".temp {temp}", cell or f".include {Path(netlist).resolve()}"]
     return "\n".join(head) + "\n" + body
 
 

@@ -38,6 +38,8 @@ TABLE_KEYS = ("device", "corner", "process", "temp", "lengths", "vgs", "vds", "v
 FLICKER_HZ = 1e5
 THERMAL_HZ = 1e7
 BOLTZMANN = 1.380649e-23
+# the repository, which the opamp model's .osdi path names as $ROOT
+PROJECT = Path(__file__).resolve().parents[1]
 
 
 def _corners(places):
@@ -118,7 +120,7 @@ def _ngspice(deck_text, folder):
     (folder / "deck.sp").write_text(deck_text)
     kit, root = _kit
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
-                          env=os.environ | {"PDK": kit, "PDK_ROOT": str(root), "OMP_NUM_THREADS": "1"})
+                          env=os.environ | {"PDK": kit, "PDK_ROOT": str(root), "OMP_NUM_THREADS": "1", "ROOT": str(PROJECT)})
     text = done.stdout + done.stderr
     (folder / "deck.log").write_text(text)
     bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "aborted" in line]

@@ -27,6 +27,10 @@ opsizer runs from the repository's root as `python3 -m opsizer STEP ...` (for ex
 | `make promote-refined` | hand target: makes refine's result the committed sizes |
 | `make refine-study` | refine against the blind optimiser over three seeds at one budget, with the comparison table |
 | `make matching` | the placement and symmetry checks (also part of `make test`) |
+| `make model` | the Verilog-A model of opamp1 (models/opamp1.va) compiled with OpenVAF into build/models/opamp1.osdi |
+| `make model-check` | the model's tt_27 section against the extracted opamp1 in the same benches (part of `make test`, after the sign-off) |
+| `make characterise` | hand target: slew, settling, common-mode bandwidth and input capacitance of the extracted opamp1 at the nine points (build/characterise/values.csv) |
+| `make model-params` | hand target: models/opamp1.params.toml and models/opamp1.lib from the last sign-off run and `make characterise` |
 | `make fingers` | every device's finger count, width and length in the netlist against Magic's extraction of the GDS (also run by the unit tests) |
 | `make network` | the switched-capacitor network of integrator1 from designs/integrator1.sizes.toml (build/cells/integrator1.spice) |
 | `make control` | the integrator's control (rtl/integrator1_control.v) as a d_cosim library with `ngspice vlnggen` (build/integrator1/integrator1_control.so), refused unless its port order is the benches' |
@@ -40,7 +44,7 @@ The first integrator, integrator1, has its own configuration, signoff/integrator
 
 ## Tools
 
-The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `klayout` Python module), Magic (used by signoff and by the finger check) and netgen (used by signoff), Icarus Verilog 13, Yosys and Verilator (for the control logic and its d_cosim library), patch, Python 3.11 with numpy, scipy, jinja2 and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The machine's default kit is sky130A, so the Makefile exports PDK=ihp-sg13g2 and every own ngspice run sets it too. `.ci/run` installs what is missing and runs `make test` on a clean clone.
+The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `klayout` Python module), Magic (used by signoff and by the finger check), netgen (used by signoff), OpenVAF (for the opamp model), Icarus Verilog 13, Yosys and Verilator (for the control logic and its d_cosim library), patch, Python 3.11 with numpy, scipy, jinja2 and pytest, and the IHP SG13G2 PDK under `$PDK_ROOT`. The machine's default kit is sky130A, so the Makefile exports PDK=ihp-sg13g2 and every own ngspice run sets it too. `.ci/run` installs what is missing and runs `make test` on a clean clone.
 
 ## Layout of the repository
 
@@ -55,5 +59,6 @@ The flow needs signoff, ngspice (45, with the kit's OSDI models), KLayout (the `
 | rtl/ | the control logic (fractal, phases, rotate3, invswap) and the triple sum and sinc4 filter, with Icarus testbenches in rtl/tb/ |
 | signoff/ | the sign-off configuration, the locked specification and the open items |
 | cells/, lef/ | committed views, copies of the built ones made by `make promote` |
+| models/ | the Verilog-A model of opamp1, its generated parameters at the nine points and the subcircuit sections that decks include (doc/opamp1_model.rst) |
 | doc/ | sizing notes, the design-review table and the CI time budget |
 | tests/ | unit tests, their inputs in tests/cases/, and planted faults in tests/faults/ (the sizes faults are written by tests/faults/make_patches.py) |
