@@ -217,7 +217,7 @@ Every solver setting was tried on the four pairs at tt against a reference run, 
 
 Every figure that the three settings gave lies within 0.011 percentage points of the reference, against a tenth of the limits, 0.1 and 0.02 points. The runs that stopped did so at the floating top plate of the first input capacitor (r_p0), the node where an earlier deck with a trtol of 7 stopped too. 73.05 us is the fast cycle in which the straight swap closes again after period 12. ngspice cuts trtol to 1 for any deck with XSPICE devices, and the deck keeps it there. A largest step of 1 us broke the offset row in the review's runs (a 253 mV jump between periods 1 and 2) and was not tried again.
 
-The decks first used reltol 2e-3, and the same R and C runs below showed that this reltol was no margin to spend: with opamp1 extracted with R and C, reltol 2e-3 stopped the DAC and rotation pairs with a time step too small at r_p0 (at 116.0 us and 95.06 us), where reltol 1e-3 completed all four. With the opamp1 of commit 7d3a98e (mirrors in equal fingers, C only) reltol 2e-3 stopped the step and DAC pairs at ff the same way, at 73.05 us and 114.65 us, in ``signoff run signoff/integrator1.toml``. The step pair's deck of that run, rerun by hand at ff, stopped again at 73.05 us with the largest Gear order cut to 2, and completed in 137 s with the default reltol. So the decks now use ngspice's default solver and reltol with a largest step of 200 ns, the reference of the table above, at about a third more time a run.
+The decks first used reltol 2e-3, and the same R and C runs below showed that this reltol was no margin to spend: with opamp1 extracted with R and C, reltol 2e-3 stopped the DAC and rotation pairs with a time step too small at r_p0 (at 116.0 us and 95.06 us), where reltol 1e-3 completed all four. With the opamp1 of commit 7d3a98e (mirrors in equal fingers, C only) reltol 2e-3 stopped the step and DAC pairs at ff the same way, at 73.05 us and 114.65 us, in ``signoff run signoff/integrator1.toml``. The step pair's deck of that run, rerun by hand at ff, stopped again at 73.05 us with the largest Gear order cut to 2, and completed in 137 s with the default reltol. A trial of all twelve spec decks of the clean-clone run of commit 6b9bc3a with reltol 2e-3 and abstol 1e-11 (a looser current tolerance for the floating plates) stopped the DAC pair at ff too, at 94.8 us on a node inside opamp1. So the decks now use ngspice's default solver and reltol with a largest step of 200 ns, the reference of the table above, at about 1.5 times the time of a run at reltol 2e-3 (spec stage 797 s against 534 s in the clean-clone CI runs of commits 6b9bc3a and f6a53ae).
 
 R and C against C only
 ----------------------

@@ -268,6 +268,14 @@ class Table:
     def __init__(self, device, corner, process, temp, columns, noise=None, fingers=None):
         self.device, self.corner, self.process, self.temp = device, corner, process, float(temp)
         self.columns, self.noise, self.fingers = columns, noise or {}, fingers or {}
+        # what a narrow finger adds over the 10 um one, in logarithms where the quantity is positive
+        self._added = None
+        if self.fingers:
+            narrow = np.stack([self.fingers[name] for name in QUANTITIES], axis=-1)
+            wide = narrow[-1]
+            logs = np.log(np.maximum(narrow, 1e-30)) - np.log(np.maximum(wide, 1e-30))
+            positive = np.array([name in POSITIVE for name in QUANTITIES])
+            self._added = np.where(positive, logs, narrow - wide)
 
     def save(self, path):
         path = Path(path)
@@ -336,6 +344,8 @@ class Table:
         # Currents and conductances change exponentially below threshold, so those are
         # interpolated as logarithms.
         corners = _corners(places)
+        added = self._narrowing(finger, length, vds, [vgs])
+        added = None if added is None else added[0]
         found = {}
         for name in names or self.columns:
             grid = self.columns[name]
@@ -343,27 +353,27 @@ class Table:
             for weight, index in corners:
                 sample = grid[index]
                 value += weight * (math.log(max(sample, 1e-30)) if name in POSITIVE else sample)
-            value += self._narrowing(name, finger, length, vds, np.array([vgs]))[0]
+            if added is not None:
+                value += added[QUANTITIES.index(name)]
             found[name] = math.exp(value) if name in POSITIVE else value
         return found
 
-    def _narrowing(self, name, finger, length, vds, vgs):
-        """What fingers of the given width add to one quantity over the 10 um device at each VGS: to its
-        logarithm where it is positive, to its value elsewhere."""
+    def _narrowing(self, finger, length, vds, vgs):
+        """What fingers of the given width add to every quantity over the 10 um device, at each VGS of an
+        array, shaped (VGS, quantity); None for a finger of 10 um or more."""
         if finger >= WIDTH - 1e-9:
-            return np.zeros(len(vgs))
-        if not self.fingers:
+            return None
+        if self._added is None:
             raise TableError(f"the {self.device} table at {self.corner}, {self.temp:g} C holds no finger widths: rebuild it with `opsizer gmid`")
         places = [self._place(FINGERS, finger, "finger width", True), self._place(LENGTHS, length, "L", True),
                   self._place(FINGER_VDS, min(max(vds, FINGER_VDS[0]), FINGER_VDS[-1]), "VDS")]
-        narrow, wide = self.fingers[name], self.fingers[name][-1]
-        added = np.zeros(len(vgs))
+        vgs = np.clip(np.asarray(vgs, dtype=float), FINGER_VGS[0], FINGER_VGS[-1])
+        index = np.clip(np.searchsorted(FINGER_VGS, vgs) - 1, 0, len(FINGER_VGS) - 2)
+        share = ((vgs - np.asarray(FINGER_VGS)[index]) / (FINGER_VGS[1] - FINGER_VGS[0]))[:, None]
+        added = np.zeros((len(vgs), len(QUANTITIES)))
         for weight, (n, k, j) in _corners(places):
-            if name in POSITIVE:
-                step = np.log(np.maximum(narrow[n, k, j], 1e-30)) - np.log(np.maximum(wide[k, j], 1e-30))
-            else:
-                step = narrow[n, k, j] - wide[k, j]
-            added += weight * np.interp(vgs, FINGER_VGS, step)
+            grid = self._added[n, k, j]
+            added += weight * ((1 - share) * grid[index] + share * grid[index + 1])
         return added
 
     def vgs_for_current(self, length, vds, vsb, density, finger=WIDTH):
@@ -371,7 +381,8 @@ class Table:
         interpolation as point(): log(ids) is linear in VGS between two grid points."""
         places = [self._place(LENGTHS, length, "L", True), self._place(VSB, vsb, "VSB"), self._place(VDS, vds, "VDS")]
         grid = self.columns["ids"]
-        logs = self._narrowing("ids", finger, length, vds, np.array(VGS))
+        narrowing = self._narrowing(finger, length, vds, VGS)
+        logs = np.zeros(len(VGS)) if narrowing is None else narrowing[:, QUANTITIES.index("ids")].copy()
         for weight, index in _corners(places):
             logs += weight * np.log(np.maximum(grid[index], 1e-30))
         target = math.log(density)
