@@ -5,12 +5,12 @@ import csv
 import hashlib
 import math
 import sys
-import tomllib
 from pathlib import Path
+
+from . import characterise
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "opamp1.limits.toml"
-TEMPS = (0, 27, 85)
 
 # model parameter: (which file, row, unit the row is in, factor to SI)
 PARAMETERS = {
@@ -32,17 +32,13 @@ class ModelError(Exception):
     pass
 
 
-def corners(limits=LIMITS):
-    try:
-        table = tomllib.loads(Path(limits).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ModelError(f"{limits}: {error}") from None
-    return [corner["name"] for corner in table.get("corner", [])]
-
-
 def points(limits=LIMITS):
     """(section, where) of every point, where as signoff writes it in values.csv."""
-    return [(f"{corner}_{temp}", f"{corner} temp={temp}") for corner in corners(limits) for temp in TEMPS]
+    try:
+        found = characterise.points(limits)
+    except characterise.CharacteriseError as error:
+        raise ModelError(str(error)) from None
+    return [(point.folder, point.where) for point in found]
 
 
 def read_values(path):

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -26,15 +25,8 @@ Cln outn 0 5p
 
 
 @pytest.fixture(scope="module")
-def parameters():
+def parameters(model_osdi):
     """The defaults of the model's subcircuit, once `make model` has built the .osdi."""
-    for tool in ("openvaf", "ngspice", "make"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed")
-    done = subprocess.run(["make", "-C", str(ROOT), "model"], capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert (ROOT / "build" / "models" / "opamp1.osdi").is_file()
-
     header = re.search(r"(?ms)^\.subckt opamp1 .*?\n(?!\+)", MODEL.read_text()).group(0)
     return {name: float(value) for name, value in re.findall(r"(\w+)=(\S+)", header)}
 

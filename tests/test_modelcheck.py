@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -56,12 +54,7 @@ def test_a_missing_file_fails(tmp_path, capsys):
 # benches on the model
 
 @pytest.fixture(scope="module")
-def model_built():
-    for tool in ("openvaf", "ngspice", "make"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not installed")
-    done = subprocess.run(["make", "-C", str(ROOT), "model"], capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stdout + done.stderr
+def model_built(model_osdi):
     gmid.choose_kit(modelcheck.LIMITS)
 
 
